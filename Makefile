@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist typ corners mc test pytest signoff clean
+.PHONY: all netlist typ corners mc step step-table test pytest signoff clean
 
 all: netlist
 
@@ -47,11 +47,36 @@ corners: netlist
 	done; done
 	@cat runs/corners.txt
 
-# fixed-seed mismatch set at 1.62 V, slow, -40 C
+# fixed-seed mismatch set at 1.62 V, slow, -40 C, with the trimmed record run where the trim applies
 mc: netlist
 	@mkdir -p runs
-	signoff sim $(CONFIG) match --corner ss_cold --samples 30 | tee runs/mc.log
+	DIPSHA_TRIMMED_RECORD=1 signoff sim $(CONFIG) match --corner ss_cold --samples 30 | tee runs/mc.log
 	python3 -m dipsha.mcrecord build/signoff/dipsha.sim.match/spec/match runs/mc.csv
+
+# every bench at 20 ps and 50 ps maximum step, at tt and ss_cold, with each run's CPU time;
+# STEP_RUNS=match.ss_cold reruns one bench and tables it with the earlier runs
+STEP_RUNS ?= $(ALL_STEP_RUNS)
+ALL_STEP_RUNS := $(foreach bench,sine settle loop startup,$(foreach corner,tt ss_cold,$(bench).$(corner))) match.ss_cold
+step: netlist
+	@mkdir -p build/step
+	@for run in $(STEP_RUNS); do for tmax in 20p 50p; do echo "$$run $$tmax"; done; done | \
+	  xargs -P $$(nproc) -L 1 bash -c 'run=$$0 tmax=$$1; bench=$${run%%.*} corner=$${run#*.}; \
+	    echo "step: $$bench at $$corner, $$tmax"; \
+	    /usr/bin/time -f "cpu_s=%U" -o build/step/$$run.$$tmax.time \
+	      signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at tmax=$$tmax -j 1 \
+	      --out build/step/$$run.$$tmax > build/step/$$run.$$tmax.log 2>&1 || true'
+	@$(MAKE) --no-print-directory step-table
+
+# table of the step runs, failures too
+step-table:
+	@mkdir -p runs
+	@{ echo "# make step, table of $(STAMP), schematic: figures at 20 ps and 50 ps maximum step, CPU seconds and end of each run"; \
+	  for run in $(ALL_STEP_RUNS); do for tmax in 20p 50p; do \
+	    line=$$(grep -E "^$${run%%.*} $${run#*.}( tmax=$$tmax)?: " build/step/$$run.$$tmax.log || echo "$${run%%.*} $${run#*.}: no figures, see build/step/$$run.$$tmax.log"); \
+	    echo "$$tmax $$line $$(grep -o 'cpu_s=.*' build/step/$$run.$$tmax.time 2>/dev/null) run_at=$$(date -u -r build/step/$$run.$$tmax.log +%Y-%m-%dT%H:%MZ)" | \
+	      sed -E 's/ (h[a-z0-9]+|ugf|phugf)=[^,]*,//g'; \
+	  done; done; } > runs/step.txt
+	@cat runs/step.txt
 
 pytest:
 	python3 -m pytest -q tests

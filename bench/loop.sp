@@ -1,9 +1,11 @@
 DIPSHA loop bench
 * loop gain in hold, broken at the amplifier outputs, for channel X and channel Y
 
-.param tck=16.6667n nwarm=4 rampon=0 tramp=200n
+* At a 50 ps step the hold levels moved enough at ss_cold that the loop instance's operating
+* point for channel Y did not converge (make step), so this bench keeps 20 ps.
+.param tck='1/60meg' nwarm=4 rampon=0 tramp=200n tmax=20p
 .param ain=0 fin=1meg phin=0 asq=0 vdc=0
-.param trimx=0 trimy=0 prelx=0 prely=0
+.param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0
 .param first=0 count=8
 
 * static hold phases of the loop instance: holdy selects the channel, c1on the refresh set
@@ -122,7 +124,7 @@ iprobx 0 xac.xsx.ap dc 0 ac {iprobe*(1 - holdy)}
 iproby 0 xac.xsy.ap dc 0 ac {iprobe*holdy}
 iprobl 0 lcapp dc 0 ac {iprobe}
 
-.tran 20p {ts0 + 8*tck} 0 20p
+.tran {tmax} {ts0 + 8*tck} 0 {tmax}
 
 .control
 set num_threads=1

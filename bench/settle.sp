@@ -1,11 +1,12 @@
 DIPSHA settle bench
-* alternating 1.2 V steps between the channels at 60 MS/s, against the same sequence with ck
-* slowed tenfold, where every hold phase settles fully with the same loads
+* alternating 1.2 V steps between the channels at 60 MS/s, against the same deck with every
+* stimulus paused for 150 ns inside each of the four measured holds, so that those holds settle
+* fully with the same loads, edges and charge
 
-.param tck=16.6667n nwarm=6 rampon=0 tramp=200n
+.param tck='1/60meg' nwarm=1 rampon=0 tramp=200n tmax=50p
 .param ain=0 fin=1meg phin=0 asq=0.6 vdc=0
-.param trimx=0 trimy=0
-.param first=6 count=2
+.param trimx=0 trimy=0 tstep=0 pz=0
+.param first=16 count=4
 
 * precharge each bank to the other channel's held level, so that the load takes the whole step
 .param prelx='-asq' prely='asq'
@@ -16,24 +17,23 @@ DIPSHA settle bench
 
 xdut vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy vdd 0 dipsha_sha
 
-.tran 20p {ts0 + (first + count + 0.5)*tck} 0 20p
+.tran {tmax} {ts0 + (first + count + 0.5)*tck + 4*pz} 0 {tmax}
 
 .control
 set num_threads=1
-save v(heldx) v(heldy)
+save v(heldx) v(heldy) v(tw)
 + v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
 
 * run at speed
 run
-wrdata held_fast.txt v(heldx) v(heldy)
+wrdata held_fast.txt v(heldx) v(heldy) v(tw)
 wrdata timing.txt v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
 
-* run the reference with ck slowed tenfold
-alterparam tck=166.667n
-alterparam nwarm=1
+* run the reference, paused for nine periods in each measured hold
+* Nine periods keep every edge of the paused run on a breakpoint of the unpaused sources.
+alterparam pz=150n
 reset
 run
-wrdata held_slow.txt v(heldx) v(heldy)
-wrdata timing_slow.txt v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
+wrdata held_slow.txt v(heldx) v(heldy) v(tw)
 .endc
 .end

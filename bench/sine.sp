@@ -1,10 +1,10 @@
 DIPSHA sine bench
 * 64-sample coherent sine of 31 cycles at 60 MS/s through the whole circuit
 
-.param tck=16.6667n nwarm=6 rampon=0 tramp=200n
+.param tck='1/60meg' nwarm=1 rampon=0 tramp=200n tmax=50p
 .param ain=0.6 fin='31/(64*tck)' phin=0 asq=0 vdc=0
-.param trimx=0 trimy=0 prelx=0 prely=0
-.param first=8 count=64
+.param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0
+.param first=16 count=64
 
 .include ../spice/dipsha_sha.sp
 .include ../spice/dipsha.sp
@@ -13,9 +13,9 @@ DIPSHA sine bench
 
 xdut vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy ready vdd 0 dipsha
 
-.tran 20p {ts0 + (first + count + 0.5)*tck} 0 20p
+.tran {tmax} {ts0 + (first + count + 0.5)*tck} 0 {tmax}
 
-.save v(vdd) v(vcmsrc) i(vsup) i(bvcm) v(heldx) v(heldy)
+.save v(vdd) v(vcmsrc) i(vsup) i(bvcm) v(heldx) v(heldy) v(tw)
 .save v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
 
 .control
@@ -33,10 +33,10 @@ let power_mw = 1e3*(psup + pref)
 print power_mw
 
 * held records for the post-processing
-wrdata held.txt v(heldx) v(heldy)
+wrdata held.txt v(heldx) v(heldy) v(tw)
 wrdata timing.txt v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
 .endc
 
-* largest device voltage in the samplers, after the run
+* largest device voltage in the bootstrapped switches, after the run
 .include ../build/stress_sine.sp
 .end

@@ -1,9 +1,9 @@
 DIPSHA startup bench
 * supply ramp of 200 ns with the clock running and a DC input, reset released after the ramp
 
-.param tck=16.6667n nwarm=13 rampon=1 tramp=200n
+.param tck='1/60meg' nwarm=13 rampon=1 tramp=200n tmax=50p
 .param ain=0 fin=1meg phin=0 asq=0 vdc=0.3
-.param trimx=0 trimy=0 prelx=0 prely=0
+.param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0
 .param first=0 count=40
 
 .include ../spice/dipsha_sha.sp
@@ -13,14 +13,14 @@ DIPSHA startup bench
 
 xdut vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy ready vdd 0 dipsha
 
-.tran 20p {ts0 + (first + count + 0.5)*tck} 0 20p
+.tran {tmax} {ts0 + (first + count + 0.5)*tck} 0 {tmax}
 
 .control
 set num_threads=1
-save v(heldx) v(heldy)
+save v(heldx) v(heldy) v(tw)
 + v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin) v(inforamp)
 run
-wrdata held.txt v(heldx) v(heldy)
+wrdata held.txt v(heldx) v(heldy) v(tw)
 wrdata timing.txt v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
 wrdata ramp.txt v(inforamp)
 .endc

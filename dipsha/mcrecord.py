@@ -7,6 +7,8 @@ import sys
 
 FIGURES = ["offset_diff_mv", "gain_diff_pct", "skew_ps", "skew_trim_ps", "skew_signed_ps",
            "trim_step_x_ps", "trim_step_y_ps"]
+# printed only by samples whose trimmed record was run
+OPTIONAL = ["skew_trimmed_signed_ps"]
 
 
 def sample_figures(log):
@@ -18,6 +20,11 @@ def sample_figures(log):
         if len(values) != 1:
             raise ValueError(f"{log}: {name} printed {len(values)} times")
         found[name] = float(values[0])
+    for name in OPTIONAL:
+        values = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(values) > 1:
+            raise ValueError(f"{log}: {name} printed {len(values)} times")
+        found[name] = float(values[0]) if values else ""
     return found
 
 
@@ -41,7 +48,7 @@ def main(argv):
             print(f"mcrecord: {error}", file=sys.stderr)
             return 1
     with open(argv[2], "w", newline="") as out:
-        writer = csv.DictWriter(out, fieldnames=["corner", "sample"] + FIGURES)
+        writer = csv.DictWriter(out, fieldnames=["corner", "sample"] + FIGURES + OPTIONAL)
         writer.writeheader()
         writer.writerows(rows)
     print(f"mcrecord: {len(rows)} samples written to {argv[2]}")

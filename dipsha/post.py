@@ -14,6 +14,7 @@ from .spectrum import sndr_sfdr
 # stage's own switch charge.
 READ_OFFSET = -50e-12
 LSB = 1.2 / 1024
+COHERENCE = 1e-6
 
 
 def timing(folder, name="timing.txt"):
@@ -23,17 +24,22 @@ def timing(folder, name="timing.txt"):
 
 
 def held(folder, name="held.txt", record=None):
-    """Held values of the record from the next-stage banks, with their sample indices."""
+    """Held values of the record from the next-stage banks, with their sample indices.
+
+    The banks are read on the stimulus's own time axis (the deck's tw, in ns), which stands
+    still inside the pauses of a reference run, so that paused and unpaused runs are read at the
+    same edges.
+    """
     ts0, tck, first, count, _ = record or timing(folder)
-    time, (bank_x, bank_y) = read_wrdata(os.path.join(folder, name), 2)
-    return held_samples(time, bank_x, bank_y, ts0, tck, first, count, READ_OFFSET)
+    _, (bank_x, bank_y, warped) = read_wrdata(os.path.join(folder, name), 3)
+    return held_samples(warped * 1e-9, bank_x, bank_y, ts0, tck, first, count, READ_OFFSET)
 
 
 def sine(folder):
     ts0, tck, first, count, fin = timing(folder)
     cycles = fin * count * tck
     signal_bin = int(round(cycles))
-    if abs(cycles - signal_bin) > 1e-3:
+    if abs(cycles - signal_bin) > COHERENCE:
         raise RecordError(f"input at {fin:.6g} Hz is not coherent with {count} samples ({cycles:.4f} cycles)")
     samples, _ = held(folder, record=(ts0, tck, first, count, fin))
     np.savetxt(os.path.join(folder, "samples.txt"), samples, header="held differential output, V")
@@ -45,7 +51,7 @@ def sine(folder):
 def settle(folder):
     record = timing(folder)
     fast, _ = held(folder, "held_fast.txt", record)
-    slow, _ = held(folder, "held_slow.txt", timing(folder, "timing_slow.txt"))
+    slow, _ = held(folder, "held_slow.txt", record)
     print(f"err_mv = {1e3 * settling_error(fast, slow):.4f}")
 
 

@@ -34,6 +34,8 @@ def sample_at(time, values, instants):
     instants = np.asarray(instants, dtype=float)
     if instants.size == 0:
         raise RecordError("no instants to read")
+    if np.any(np.diff(time) < -1e-15):
+        raise RecordError("time axis runs backwards")
     if instants.min() < time[0] or instants.max() > time[-1]:
         raise RecordError(
             f"instants {instants.min():.4g} to {instants.max():.4g} s lie outside the record "

@@ -1,9 +1,9 @@
-"""Device-voltage monitor for the samplers: python3 -m dipsha.stress OUT.
+"""Device-voltage monitor of the samplers' bootstrapped switches: python3 -m dipsha.stress OUT.
 
-Writes an include file for the sine bench that saves every node of the samplers' MOSFETs and,
-after the run, prints the largest |Vgs|, |Vgd| and |Vds| of any of them as vstress_v. The nodes
-are resolved through the hand-written levels above, so that a port of the sampler is probed under
-the name of the net that it reaches.
+Writes an include file for the sine bench that saves the nodes of every sampler MOSFET with a
+terminal on a bootstrapped node (the boosted gate or a plate of the boost capacitor of S1, S2 or
+S3) and, after the run, prints the largest |Vgs|, |Vgd| and |Vds| of those devices as vstress_v. The nodes are resolved through the hand-written levels
+above, so that a port of the sampler is probed under the name of the net that it reaches.
 """
 
 import re
@@ -12,6 +12,7 @@ import sys
 LEVELS = ["spice/dipsha.sp", "spice/dipsha_sha.sp"]
 SAMPLER = "build/dipsha_sampler.spice"
 TOP = ("xdut", "dipsha")
+BOOTSTRAP = re.compile(r"s[123][gtb][pn]")
 PATHS = ["xsha", "xsignal"]
 
 
@@ -95,7 +96,8 @@ def main(argv):
         full = chain + [(sampler, "dipsha_sampler")]
         for line in logical_lines(SAMPLER):
             words = line.split()
-            if words[0][0] in "xX" and re.search(r"sky130_fd_pr__[np]fet", line):
+            if (words[0][0] in "xX" and re.search(r"sky130_fd_pr__[np]fet", line)
+                    and any(BOOTSTRAP.fullmatch(net) for net in words[1:4])):
                 drain, gate, source = (probe(resolve(cells, full, net)) for net in words[1:4])
                 label = f"{sampler}.{words[0].lower()}"
                 for pair, terminals in [((gate, source), "gs"), ((gate, drain), "gd"), ((drain, source), "ds")]:

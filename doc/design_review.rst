@@ -20,8 +20,10 @@ of the order of work that will cover it.
      - The settle reference steps in every hold too, so an amplifier with 1.2 mV of error reads
        0.48 mV and passes.
      - blocks settling
-     - Reference run of the same input sequence with ck slowed tenfold.
-     - ``tests/test_settling.py`` (an unsettled reference shows 40 % of the error); settle bench at
+     - Reference run of the same deck with every stimulus paused for 150 ns inside each of the four
+       measured holds (first a reference with ck slowed tenfold, replaced for CI time, see R18).
+     - ``tests/test_settling.py`` (an unsettled reference shows 40 % of the error),
+       ``tests/test_records.py`` (the paused reference is read at its own edges); settle bench at
        every corner.
    * - R2
      - S3 as a transmission gate near vcm at ss_cold measures kilo-ohms, a pole near the crossing.
@@ -56,13 +58,14 @@ of the order of work that will cover it.
      - degrades skew_trim
      - Step 9 to 12 ps at ss_cold, bypass at most R/8.
      - Match bench prints ``trim_step_x_ps`` and ``trim_step_y_ps`` in every sample, measured at
-       S2's gate, where the step is 1.4 times the step at the clock generator's output.
+       S2's gate in the same transient as the record, where the step is 1.4 times the step at the
+       clock generator's output.
    * - R8
      - A bootstrapped gate at vin + vdd cannot keep every terminal pair within vdd.
      - reliability
      - Vgs, Vgd and Vds at most vdd; gate to bulk above vdd only while inverted.
-     - Sine bench prints ``vstress_v`` over every sampler device; the 1.5 Vpp run at ff_cold is
-       not yet made (second step).
+     - Sine bench prints ``vstress_v`` over every sampler device with a terminal on a bootstrapped
+       node; the 1.5 Vpp run at ff_cold is not yet made (second step).
    * - R9
      - The windows left 15.1 ns of hold, not 15.5 ns.
      - degrades settling
@@ -71,8 +74,9 @@ of the order of work that will cover it.
    * - R10
      - Whole-circuit transients near the CI aim.
      - degrades CI
-     - 20 ps maximum step, trimmed record only where needed, logic only where it acts.
-     - ``.ci/run`` prints its wall time.
+     - 20 ps maximum step, trimmed record only where needed, logic only where it acts; later a
+       50 ps step where the figures agree (F12).
+     - ``.ci/run`` prints its wall time; ``make step`` records the 20 ps and 50 ps figures.
    * - R11
      - The noise line misstated its basis.
      - cosmetic
@@ -123,3 +127,122 @@ of the order of work that will cover it.
      - Pins of 1 Gohm, a corner near 100 Hz with Cs, a decade below the 1 kHz start of the
        sweep; the bootstrapped gates and their capacitors' top plates are pinned too.
      - Loop bench: ``op_dist_mv`` and ``s3_ohm`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit on schematic transistors was read as netlists and waveforms, with short
+runs at one corner to find the cause of each open row, and the changed plan was read once more by
+a reviewer who had no part in it (R15 to R18). "Not yet" means the second step of the order of
+work (corners and mismatch closed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Reset stops every phase, so cmc leaks to 0.08 V and the outputs to 1.57 V at ss_hot, S2's
+       boost capacitors never charge, and the common mode needs about 20 periods after release.
+     - blocks pm_hold, pm_cm, settling at ss_hot
+     - Every phase keeps running in reset; release loads the divider.
+     - Not yet.
+   * - F2
+     - vbref is pulled 0.2 V by each CMFB refresh and takes 400 ns to return.
+     - degrades settling, pm_cm
+     - Replica at about 40 uA with 1 pF, refresh capacitors of about 150 fF.
+     - Not yet.
+   * - F3
+     - The next-stage banks' 20 um bottom switches leave a 1.9 ns time constant, 2 mV of the
+       3.3 mV settling error at ss_cold.
+     - blocks settling
+     - Bottom switches as strong as the top ones.
+     - Not yet.
+   * - F4
+     - The tail and its steering switch keep 0.227 V at ss_cold and 0.20 V at ss_hot.
+     - degrades settling
+     - vsum about 60 mV higher.
+     - Not yet; row ``tail_headroom`` is open.
+   * - F5
+     - S3's turn-off cascode sees 2.06 V at tt and 2.18 V at ff_cold.
+     - reliability
+     - S3's turn-off sequenced.
+     - Not yet; ``vstress_v`` in the sine bench shows it.
+   * - F6
+     - The trim step at S2's gate is 8.1 ps at tt and 12.1 ps at ss_cold.
+     - degrades skew_trim
+     - Fixed RC with a switched capacitor bank ahead of a mid-threshold inverter.
+     - Not yet; the match bench prints both steps in every sample.
+   * - F7
+     - hx falls only 22 to 40 ps before hy rises, so the two S3 switches can overlap.
+     - degrades settling, gain_diff
+     - At least 0.1 ns between one S3 opening and the other closing.
+     - Not yet.
+   * - F8
+     - tck = 16.6667 ns puts 31.00006 cycles in the 64-sample record, and the 1e-3 cycle
+       tolerance accepts records whose leakage caps SNDR at 55 dB.
+     - degrades func
+     - tck exactly 1/60 MHz in every bench, tolerance 1e-6 cycles.
+     - ``tests/test_records.py`` (a record with the rounded clock fails); every bench.
+   * - F9
+     - The loop bench rounds its pinned pairs to 6 digits and voids its run where a crossing is
+       missing.
+     - degrades loop_op, hides pm_hold
+     - Each pinned pair's difference as its own parameter; a failing figure instead of a void run.
+     - Not yet.
+   * - F10
+     - The startup record ends too early and can pass a drifting circuit.
+     - degrades startup
+     - Final value from a tail that drifts less than 0.1 LSB over 16 samples.
+     - Not yet.
+   * - F11
+     - 11 of 20 deliberate changes to the extractors left every test passing.
+     - degrades every extracted figure
+     - A known-answer test that each such change fails.
+     - ``tests/``: a dropped spectrum bin 1 or 30, the settle record compared with
+       itself, the read instant moved by 50 ps, a coherence tolerance of 0.3 cycles, X and Y
+       swapped in the match fit, skew_trim reporting the trimmed skew only, the slow record read
+       with the fast run's timing and start-up timed from the start of the ramp now fail a test.
+       The trim step's sign is computed in the match deck, which no test runs; a reversed sign
+       gives a negative step, which the bench rejects (``test_trim_that_does_not_delay_fails``).
+   * - F12
+     - CI takes 88 minutes (32,000 core-seconds), and single 16-minute runs pass signoff's
+       30-minute time-out on a loaded machine.
+     - blocks landing
+     - 16-sample match record with both trim steps in the same transient, a paused settle
+       reference, a monitor of the bootstrapped switches only, a 50 ps maximum step.
+     - ``.ci/run`` prints its wall time; ``make step`` (``runs/step.txt``) compares every bench at
+       20 ps and 50 ps at tt and ss_cold; the README lists each bench's CPU time.
+   * - F13
+     - The sine at ss_cold reads 67.1 dB with 80 um bank bottom switches, limited by the sampler's
+       third harmonic at -67.3 dBc.
+     - degrades func margin
+     - S1's tracking at ss_cold.
+     - Not yet.
+   * - R15
+     - A record that starts 1 LSB off moves the 16-sample fit by up to 5.8 ps and 0.1 %.
+     - degrades gain_diff, skew, skew_trim
+     - Records start at the sixteenth sample after release or later, where a DC run is within
+       0.05 LSB.
+     - In part: every record now starts at the sixteenth sample after one warm-up period. The DC
+       run of each bench's timing is not yet made.
+   * - R16
+     - skew_trim as first worded reads 8.5 ps for an untrimmed 2 ps with a 10.5 ps step.
+     - blocks skew_trim
+     - skew_trim = min(\|k\|, \|\|k\| - s\|), s the step of the early channel.
+     - ``tests/test_match.py`` (the 2 ps case, and unequal steps in both orders).
+   * - R17
+     - Release while X tracks makes a runt on S2x and can close S3x while S3y holds.
+     - degrades the release sequence
+     - The pending load disables X's sampling gate ahead of that edge.
+     - Not yet.
+   * - R18
+     - 30 minutes at 6.1 busy cores holds about 11,000 core-seconds, and a paused reference of
+       every hold costs 55 % of the tenfold one.
+     - degrades CI
+     - Budget at 6.1 cores; pause only the four measured holds.
+     - ``.ci/run`` prints its wall time; README table of CPU seconds a bench.

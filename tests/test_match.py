@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from dipsha.match import trim_setting
+from dipsha.match import fit, trim_setting, trimmed_skew
 from dipsha.post import LSB, ready_time
+from dipsha.post import main as post_main
 from dipsha.records import RecordError
 
 
@@ -25,6 +26,21 @@ def test_trim_threshold_uses_the_step_of_the_delayed_channel():
 def test_trim_that_does_not_delay_fails():
     with pytest.raises(RecordError):
         trim_setting(8e-12, -1e-12, 10e-12)
+    with pytest.raises(RecordError):
+        trimmed_skew(-8e-12, 10e-12, -10e-12)
+
+
+@pytest.mark.parametrize("skew, step_x, step_y, expected", [
+    (2e-12, 10.5e-12, 10.5e-12, 2e-12),
+    (-2e-12, 10.5e-12, 10.5e-12, 2e-12),
+    (8e-12, 10e-12, 14e-12, 2e-12),
+    (8e-12, 14e-12, 10e-12, 6e-12),
+    (-8e-12, 10e-12, 14e-12, 6e-12),
+    (-8e-12, 14e-12, 10e-12, 2e-12),
+    (15e-12, 9e-12, 12e-12, 6e-12),
+])
+def test_trimmed_skew_takes_the_better_setting_with_the_early_channel_step(skew, step_x, step_y, expected):
+    assert trimmed_skew(skew, step_x, step_y) == pytest.approx(expected, abs=1e-18)
 
 
 TCK = 1 / 60e6
@@ -49,3 +65,42 @@ def test_unsettled_record_fails():
     values = settling(index, 0, 0) + np.where(index > 44, 0.01 * index, 0)
     with pytest.raises(RecordError):
         ready_time(values, index, 0.0, TCK, LSB)
+
+
+def write_record(folder, name, skew_y, offset_y, gain_y):
+    """Held banks of a 16-sample record of 7 cycles from sample 16, Y skewed by skew_y."""
+    ts0, fin = 1.5 * TCK + 50e-12, 7 / (16 * TCK)
+    time = np.arange(0, ts0 + 34 * TCK, 20e-12)
+    index = np.floor((time - ts0) / TCK)
+    late = np.where(index % 2 == 1, skew_y, 0.0)
+    level = np.where(index % 2 == 1, offset_y + (1 + gain_y) * 0.6 * np.sin(2 * np.pi * fin * (ts0 + index * TCK + late)),
+                     0.6 * np.sin(2 * np.pi * fin * (ts0 + index * TCK)))
+    np.savetxt(folder / f"held_{name}.txt", np.column_stack([time, level, time, level, time, time * 1e9]))
+    constant = np.ones_like(time)
+    np.savetxt(folder / f"timing_{name}.txt", np.column_stack(
+        [time, ts0 * constant, time, TCK * constant, time, 16 * constant, time, 16 * constant, time, fin * constant]))
+
+
+@pytest.mark.parametrize("skew_y, offset_y, gain_y", [(5e-12, 2e-3, 1e-3), (-5e-12, -2e-3, -1e-3)])
+def test_record_fit_reads_y_against_x(tmp_path, skew_y, offset_y, gain_y):
+    write_record(tmp_path, "plain", skew_y, offset_y, gain_y)
+    offset, gain, skew = fit(str(tmp_path), "plain")
+    assert offset == pytest.approx(offset_y, abs=1e-7)
+    assert gain == pytest.approx(gain_y, abs=1e-6)
+    assert skew == pytest.approx(skew_y, abs=0.01e-12)
+
+
+def test_startup_is_timed_from_the_end_of_the_ramp(tmp_path, capsys):
+    ts0, ramp = 13.5 * TCK + 50e-12, 200e-9
+    time = np.arange(0, ts0 + 41 * TCK, 20e-12)
+    index = np.floor((time - ts0) / TCK)
+    late = np.where(index % 2 == 0, 10, 13)
+    level = np.where(index % 2 == 0, 0.3, -0.3) + np.where(index < late, 0.05, 0.0)
+    np.savetxt(tmp_path / "held.txt", np.column_stack([time, level, time, level, time, time * 1e9]))
+    constant = np.ones_like(time)
+    np.savetxt(tmp_path / "timing.txt", np.column_stack(
+        [time, ts0 * constant, time, TCK * constant, time, 0 * constant, time, 40 * constant, time, 1e6 * constant]))
+    np.savetxt(tmp_path / "ramp.txt", np.column_stack([time, ramp * constant]))
+    assert post_main(["post", "startup", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ready_ns"]) == pytest.approx((ts0 + 14 * TCK - ramp) * 1e9, abs=0.01)

@@ -27,7 +27,7 @@ def test_read_back_two_vectors(tmp_path):
     assert np.allclose(read_time, time) and np.allclose(first, 2 * time) and np.allclose(second, -time)
 
 
-@pytest.mark.parametrize("name, count", [("held_garbled.txt", 2), ("timing_short.txt", 5), ("missing.txt", 2)])
+@pytest.mark.parametrize("name, count", [("held_garbled.txt", 3), ("timing_short.txt", 5), ("missing.txt", 2)])
 def test_bad_files_fail(name, count):
     with pytest.raises(RecordError):
         read_wrdata(os.path.join(CASES, name), count)
@@ -59,16 +59,18 @@ def test_read_outside_the_record_fails():
         held_samples(time, time, time, TS0, TCK, 0, 8, -50e-12)
 
 
-def sine_run(folder, spur):
+def write_timing(path, time, fin, first, count, tck=TCK):
+    constant = np.ones_like(time)
+    write_columns(path, time, [TS0 * constant, tck * constant, first * constant, count * constant, fin * constant])
+
+
+def sine_run(folder, spur, fin=31 / (64 * TCK)):
     time = np.arange(0, TS0 + 69 * TCK, 20e-12)
-    fin = 31 / (64 * TCK)
     sample = np.floor((time - TS0) / TCK)
     instant = TS0 + sample * TCK
     held = 0.6 * np.sin(2 * math.pi * fin * instant) + spur * np.sin(2 * math.pi * 5 / 64 * sample)
-    write_columns(folder / "held.txt", time, [held, held])
-    constant = np.ones_like(time)
-    write_columns(folder / "timing.txt", time,
-                  [TS0 * constant, TCK * constant, 4 * constant, 64 * constant, fin * constant])
+    write_columns(folder / "held.txt", time, [held, held, time * 1e9])
+    write_timing(folder / "timing.txt", time, fin, 4, 64)
 
 
 def test_sine_post_known_answer(tmp_path, capsys):
@@ -88,3 +90,60 @@ def test_sine_post_fails_on_garbled_record(tmp_path):
 def test_post_without_a_folder_fails(tmp_path):
     assert post.main(["post", "sine", str(tmp_path / "absent")]) == 2
     assert post.main(["post", "nobench", str(tmp_path)]) == 2
+
+
+def test_record_off_coherence_by_a_rounded_clock_fails(tmp_path):
+    # A 16.6667 ns bench clock puts 31.00006 cycles of the 31/64 tone in the record.
+    sine_run(tmp_path, 0.006, fin=31 / (64 * 16.6667e-9))
+    assert post.main(["post", "sine", str(tmp_path)]) == 1
+
+
+def ramp_banks(time, warped):
+    # Each bank ramps at 1 V/ns from the start of its channel's hold, on the stimulus's time axis.
+    index = np.floor((warped - TS0) / TCK)
+    ramp = (warped - TS0 - index * TCK) * 1e9
+    return np.where(index % 2 == 0, ramp, -ramp), np.where(index % 2 == 1, ramp, -ramp)
+
+
+def test_banks_are_read_50_ps_before_the_hold_ends(tmp_path):
+    time = np.arange(0, TS0 + 12 * TCK, 10e-12)
+    write_columns(tmp_path / "held.txt", time, [*ramp_banks(time, time), time * 1e9])
+    write_timing(tmp_path / "timing.txt", time, 1e6, 2, 8)
+    values, _ = post.held(str(tmp_path))
+    assert np.allclose(values, (TCK - 50e-12) * 1e9, atol=1e-4)
+
+
+def paused(time, first, pause):
+    """Stimulus time of a run paused for `pause` at 0.75 of each of four holds from `first`."""
+    warped = time.copy()
+    for window in range(4):
+        start = TS0 + (first + window + 0.75) * TCK + window * pause
+        warped -= np.clip(time - start, 0, pause)
+    return warped
+
+
+def settle_run(folder, error):
+    # The run at speed ends each hold `error` short of its final level, in alternating signs; the
+    # paused reference reaches it. A read on the real time axis of the paused run lands inside
+    # the pauses and the following holds.
+    for name, pause, residue in [("held_fast.txt", 0.0, error), ("held_slow.txt", 150e-9, 0.0)]:
+        time = np.arange(0, TS0 + 24 * TCK + 4 * pause, 10e-12)
+        warped = paused(time, 16, pause)
+        index = np.floor((warped - TS0) / TCK)
+        level = np.where(index % 2 == 0, 0.6 - residue, -0.6 + residue)
+        write_columns(folder / name, time, [level, level, warped * 1e9])
+    write_timing(folder / "timing.txt", np.arange(0, 1e-6, 1e-7), 1e6, 16, 4)
+
+
+@pytest.mark.parametrize("error", [0.2e-3, 1.0e-3])
+def test_settle_reads_the_paused_reference_at_its_own_edges(tmp_path, capsys, error):
+    settle_run(tmp_path, error)
+    assert post.main(["post", "settle", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["err_mv"]) == pytest.approx(error * 1e3, abs=1e-6)
+
+
+def test_settle_without_its_reference_fails(tmp_path):
+    settle_run(tmp_path, 0.2e-3)
+    os.remove(tmp_path / "held_slow.txt")
+    assert post.main(["post", "settle", str(tmp_path)]) == 1

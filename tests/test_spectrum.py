@@ -15,8 +15,10 @@ def tone(amplitude, bin_, phase=0.3):
     return amplitude * np.sin(2 * math.pi * bin_ * index / COUNT + phase)
 
 
-def test_one_spur_sets_both_figures():
-    sndr, sfdr = sndr_sfdr(tone(0.6, BIN) + tone(0.006, 5), BIN)
+# Bin 1 is where the interleaving image of the 31/64 tone lands, bin 30 is beside the signal.
+@pytest.mark.parametrize("spur_bin", [1, 5, 30])
+def test_one_spur_sets_both_figures(spur_bin):
+    sndr, sfdr = sndr_sfdr(tone(0.6, BIN) + tone(0.006, spur_bin), BIN)
     assert sndr == pytest.approx(40.0, abs=0.01)
     assert sfdr == pytest.approx(40.0, abs=0.01)
 

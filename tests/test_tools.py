@@ -12,6 +12,7 @@ def test_mismatch_table_keeps_every_sample(tmp_path):
     rows = list(csv.DictReader(open(out)))
     assert [row["sample"] for row in rows] == ["1", "2"]
     assert float(rows[1]["skew_trim_ps"]) == 4.2 and float(rows[0]["skew_signed_ps"]) == -3.1
+    assert rows[0]["skew_trimmed_signed_ps"] == "" and float(rows[1]["skew_trimmed_signed_ps"]) == -4.2
 
 
 def test_mismatch_table_fails_on_a_missing_figure(tmp_path):

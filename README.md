@@ -101,21 +101,63 @@ no memory of the last sample it amplified. The changes against the published 0.1
 ## Benches
 
 The benches are plain ngspice decks in `bench/`, sharing one stimulus and one next-stage load
-(`bench/include/`). Every input comes through 50 ohm with 100 ps clock edges, and the next stage is
-a bank a channel of 1.5 pF a side behind 120 ohm low-threshold switches. The banks sample on their
-bottom plates at the ck falling edge that ends the hold, and every held value is read across the
-bank's capacitors after its switches have opened.
+(`bench/include/`). Every input comes through 50 ohm with 100 ps clock edges, the clock period is
+exactly 1/60 MHz, and the next stage is a bank a channel of 1.5 pF a side behind 120 ohm
+low-threshold switches. The banks sample on their bottom plates at the ck falling edge that ends
+the hold, and every held value is read across the bank's capacitors as their bottom plates open.
+The sine, settle and match benches have one warm-up period before reset is released, and their
+records start at the sixteenth sample after release. The maximum time step is 50 ps, and 20 ps
+in the loop bench (see CPU time below).
+
+Every stimulus is a table of one warped time node, `tw`, which follows time except inside pause
+windows. Only the settle reference pauses, and its pauses are a whole number of periods, so every
+edge of the paused run still falls on a breakpoint of the plain pulse sources kept beside the
+tables. The post-processing reads the banks on `tw`, so a paused and an unpaused run are read at
+the same edges.
 
 | bench | what it runs | figures |
 |---|---|---|
-| `sine` | whole top level, 64-sample coherent sine of 31 cycles at 60 MS/s | `sndr_db`, `sfdr_db` (fs/2 tone excluded), `power_mw`, `vstress_v` |
-| `settle` | input alternating +/-0.6 V between the channels, against the same sequence with ck slowed tenfold; each bank is precharged to the other channel's level | `err_mv` |
+| `sine` | whole top level, 64-sample coherent sine of 31 cycles at 60 MS/s | `sndr_db`, `sfdr_db` (fs/2 tone excluded), `power_mw`, `vstress_v` (bootstrapped switches only) |
+| `settle` | input alternating +/-0.6 V between the channels, each bank precharged to the other channel's level, four holds compared with a reference run of the same deck paused for 150 ns inside each of them | `err_mv` |
 | `loop` | loop gain in hold by voltage and current injection at the amplifier outputs, channel X and Y, differential and common mode | `pm_deg`, `pm_cm_deg`, `s3_ohm`, `op_dist_mv`, `tail_vds_v`, `steer_vds_v`, `headroom_v`, `load_switch_ohm` |
 | `startup` | 200 ns supply ramp with the clock running and a DC input | `ready_ns` |
-| `match` | per-channel sine fit of a 32-sample record, with the trim search | `offset_diff_mv`, `gain_diff_pct`, `skew_ps`, `skew_trim_ps`, `trim_step_x_ps`, `trim_step_y_ps` |
+| `match` | one transient a sample (`bench/match.sp`, run by `python3 -m dipsha.match`): per-channel sine fit of a 16-sample record of 7 cycles, then one edge of each channel with its trim pin high | `offset_diff_mv`, `gain_diff_pct`, `skew_ps`, `skew_trim_ps`, `trim_step_x_ps`, `trim_step_y_ps` |
+
+The trim step of each channel is measured at S2's gate, where it acts. With k the untrimmed skew
+and s the step of the channel that samples early, `skew_trim_ps` is min(|k|, ||k| - s|). `make mc`
+also runs the trimmed record of each sample whose skew exceeds half its step and records the
+skew it measures beside the computed one in `runs/mc.csv`.
 
 The unit benches of the leaf cells are in `bench/unit/`. The measurements (SNDR, settling, sine
 fit, start-up time, trim decision) are Python in `dipsha/`, with known-answer tests in `tests/`.
+
+### CPU time
+
+The table gives each bench's CPU time at one corner from `make step` (`runs/step.txt`), where
+eight runs share the eight cores as they do in a sign-off, and the runs that a sign-off makes of
+it. The sign-off of the first circuit took 32,000 core-seconds and 88 minutes; its sine run took
+966 s, settle 901 s, loop 369 s and match 636 s a sample.
+
+| bench | maximum step | CPU seconds a run | runs a sign-off | CPU seconds a sign-off |
+|---|---|---|---|---|
+| `sine` | 50 ps | 658 (tt) | 4 corners, and the planted fault at tt | 3,290 |
+| `settle` | 50 ps | 403 (tt) | 4 | 1,610 |
+| `loop` | 20 ps | 296 (tt) | 4 | 1,180 |
+| `startup` | 50 ps | 353 (tt) | 4 | 1,410 |
+| `match` | 50 ps | 275 (ss_cold, one sample) | 30 | 8,250 |
+| total | | | | 15,740 |
+
+A 50 ps step is used where every figure at tt and ss_cold stays within a tenth of its margin of
+the 20 ps figure. The loop bench keeps 20 ps, because at 50 ps its operating point for channel Y
+did not converge at ss_cold. In the match bench every row's figure agrees, and the trim steps
+agree within 0.08 ps. That is more than a tenth of the trim step's 0.37 ps margin to the 12 ps
+bound of the trim window, but it is also how far the step moves between two runs at nearly the
+same step: 0.071 ps between 20 ps and 19.9 ps, and 0.072 ps between 50 ps and 49.9 ps
+(`signoff sim signoff/dipsha.toml match --corner ss_cold --samples 0 --at tmax=19.9p`, and
+49.9p, on 2026-12-21). The crossings at S2's gate are found in Python on the simulator's own
+points, 5 to 8 ps apart at the edge, with a cubic through the two points on each side. ngspice's
+`meas` rounds them to 0.1 ps and draws a straight line between points, which together read the
+step up to 0.37 ps lower on the same 20 ps run.
 
 ## Tools
 
@@ -146,5 +188,6 @@ make test
 |---|---|
 | `make typ FIN=29.0625MHz` | whole SHA at typical on the 64-sample sine, prints SNDR and power (`runs/typ.txt`) |
 | `make corners` | every bench at every corner (`runs/corners.txt`), failures too |
-| `make mc` | 30 fixed-seed mismatch samples at ss, 1.62 V, -40 C (`runs/mc.csv`) |
+| `make mc` | 30 fixed-seed mismatch samples at ss, 1.62 V, -40 C, with the trimmed records (`runs/mc.csv`) |
+| `make step` | every bench at tt and ss_cold with 20 ps and 50 ps maximum step, with each run's CPU time (`runs/step.txt`) |
 | `make netlist` | xschem netlists of the leaf cells in `build/` |

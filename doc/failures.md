@@ -45,6 +45,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Settle error dominated by the first samples after reset | The first two holds after reset start from the reset state | The compared record starts at the sixth sample |
 | Loop bench analysed an open loop | 1 Tohm pins lose up to 0.5 V to junction leakage, so S3's bootstrapped gate sat discharged | 1 Gohm pins, with the bootstrapped gates pinned too |
 | `meas` and node names failed inside ngspice loops | Braces are taken by the parameter parser, and a variable name runs on into a following dot | Node names and suffixes kept in whole `set` variables |
+| Warped-time stimulus stopped ngspice with "PWL(expr, points...) only literal points are supported" | A B source's `pwl` takes numbers only, and its points named parameters | Each point that is an expression is put in braces, so the parameter parser turns it into a number first |
+| The same stimulus then failed ngspice's parse-tree check | `pwl` was given an expression of `v(tw)` as its argument | One B-source node for the phase of each periodic table, and `pwl` of that node |
 
 ## Whole circuit
 
