@@ -2,8 +2,9 @@
 
 Writes an include file for the sine bench that saves the nodes of every sampler MOSFET with a
 terminal on a bootstrapped node (the boosted gate or a plate of the boost capacitor of S1, S2 or
-S3) and, after the run, prints the largest |Vgs|, |Vgd| and |Vds| of those devices as vstress_v. The nodes are resolved through the hand-written levels
-above, so that a port of the sampler is probed under the name of the net that it reaches.
+S3) and, after the run, prints the largest |Vgs|, |Vgd| and |Vds| of those devices as vstress_v.
+The nodes are resolved through the hand-written levels above, so that a port of the sampler is
+probed under the name of the net that it reaches.
 """
 
 import re

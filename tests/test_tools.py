@@ -28,3 +28,8 @@ def test_sampler_nets_resolve_through_the_levels_above():
     assert stress.resolve(cells, chain, "se_b") == "xdut.xsha.sye_b"
     assert stress.resolve(cells, chain, "vss") == "0"
     assert stress.resolve(cells, chain, "s2gp") == "xdut.xsha.xsignal.xsy.s2gp"
+
+
+def test_monitor_takes_the_bootstrapped_nodes_only():
+    assert all(stress.BOOTSTRAP.fullmatch(net) for net in ["s1gp", "s3gn", "s2tp", "s1bn"])
+    assert not any(stress.BOOTSTRAP.fullmatch(net) for net in ["s1rp", "s3cp", "s2kn", "sump", "s", "vsum"])

@@ -24,37 +24,46 @@ sharing (Sections II and III, Fig. 4, 7 and 9 of that paper), to SKY130.
 ## Results
 
 Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire
-loads), in the `signoff run signoff/dipsha.toml` of commit 8d275d7 on 2026-12-20, unless its row
-names another run. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C),
-ff_cold (1.98 V, -40 C). No figure comes from an extracted layout or from the model yet, and no
-noise is included (devices are silent in transient).
+loads), in the `signoff run signoff/dipsha.toml` that `.ci/run` made on a fresh clone of commit
+199020f on 2026-12-21 (wall time 2591 s), unless its row names another run. Corners: tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C). No figure comes
+from an extracted layout or from the model yet, and no noise is included (devices are silent in
+transient).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR, 64-sample sine at 29.06 MHz, fs/2 tone excluded | at least 57 dB | 80.6 | 60.4 | 71.4 | 81.0 | met |
-| SFDR, same record | (reported) | 80.8 | 60.5 | 73.2 | 83.2 | |
+| SNDR, 64-sample sine at 29.0625 MHz, fs/2 tone excluded | at least 57 dB | 80.6 | 60.3 | 74.9 | 81.0 | met |
+| SFDR, same record | (reported) | 80.8 | 60.4 | 75.1 | 83.0 | |
 | supply power | at most 14 mW at tt | 5.42 | 4.34 | 4.86 | 5.97 | met |
-| settling error, alternating 1.2 V steps | at most 0.59 mV | 0.154 | 3.33 | 21.0 | 0.090 | open |
+| settling error, alternating 1.2 V steps | at most 0.59 mV | 0.042 | 1.89 | 0.230 | 0.014 | open |
 | phase margin in hold, worst of X and Y | at least 60 deg | 69.2 | 77.3 | no value | 63.4 | open |
 | common-mode phase margin in hold | at least 60 deg | 95.2 | 97.7 | no crossing | 96.2 | open |
 | start-up from the end of a 200 ns ramp | at most 1000 ns | 91.7 | 158.4 | 91.7 | 91.7 | met |
-| largest sampler device voltage (`vstress_v`) | at most vdd | 2.10 | 1.78 | 2.03 | 2.26 | open |
-| S3 resistance in hold | at most 150 ohm at ss_cold | 115 | 121 | | 77 | met |
+| largest device voltage of the bootstrapped switches (`vstress_v`) | at most vdd | 2.11 | 1.79 | 2.04 | 2.26 | open |
+| S3 resistance in hold | at most 150 ohm at ss_cold | 115 | 121 | 1660 (voided run) | 77 | met |
+
+At ss_hot the loop run prints 56.5 deg, no common-mode crossing and 1660 ohm for S3, and signoff
+voids it because the missing crossing leaves its measures empty. The settling error at ss_hot was 21.0 mV in the
+first sign-off, against a reference with the clock slowed tenfold and a record from the sixth
+sample. With the paused reference and the record from the sixteenth sample it reads 0.230 mV.
+The reset still stops every phase (F1 in `doc/design_review.rst`), and no DC run has yet shown
+where the held values of each bench settle within 0.05 LSB at each corner.
 
 Matching, 30 fixed-seed mismatch runs at ss_cold:
 
 | row | limit | worst of 30 | status |
 |---|---|---|---|
-| channel offset difference | at most 6 mV (stretch 3 mV) | 3.25 mV | met (stretch missed in 2 runs) |
-| channel gain difference | at most 0.1 % | 0.352 % | open, 18 runs over |
-| sampling skew, trim pins low | at most 15 ps | 7.25 ps | met |
-| sampling skew at the best trim setting | at most 6 ps | 5.41 ps | met |
-| trim step at S2's gate | 9 to 12 ps | 10.8 to 12.0 ps | met |
+| channel offset difference | at most 6 mV (stretch 3 mV) | 3.13 mV | met (stretch missed in 2 runs) |
+| channel gain difference | at most 0.1 % | 0.312 % | open, 15 runs over |
+| sampling skew, trim pins low | at most 15 ps | 9.37 ps | met |
+| sampling skew at the best trim setting | at most 6 ps | 5.56 ps | met |
+| trim step at S2's gate | 9 to 12 ps | 11.03 to 12.04 ps | open, over 12 ps in 1 run |
 
-`make typ FIN=29.0625MHz` (runs/typ.txt, schematic, tt) printed 75.3 dB SNDR and 5.42 mW. The
-sign-off run uses 31/64 of the clock rate of the 16.6667 ns bench clock (29.06244 MHz), so its
-samples fall at other phases of the sine; the cause of the 5 dB between the two was not studied. The rows that are not met yet, and the parts not built yet (the
-model, the control logic, the drawn core), are listed with their reasons in `signoff/pending`.
+`make typ FIN=29.0625MHz` (`runs/typ.txt`, schematic, tt, on 2026-12-21) printed 80.6 dB SNDR and
+5.42 mW, the same as the sign-off's sine run at tt, since the bench clock is exactly 1/60 MHz and
+29.0625 MHz is exactly 31/64 of the sample rate. The rows that are not met yet, and the parts not
+built yet (the model, the control logic, the drawn core), are listed with their reasons in
+`signoff/pending`.
 
 ## Pins
 
@@ -167,6 +176,7 @@ step up to 0.37 ps lower on the same 20 ps run.
 | xschem | netlisting the leaf cells |
 | sky130A PDK at `$PDK_ROOT` | devices, models and xschem symbols |
 | Python 3 with NumPy and pytest | measurements and their tests |
+| GNU time (`/usr/bin/time`) | CPU seconds of each run in `make step` |
 | `signoff` | the project's sign-off: it runs the benches at every corner and mismatch sample and judges each figure against `signoff/dipsha.limits.toml` |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every

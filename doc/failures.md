@@ -47,6 +47,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | `meas` and node names failed inside ngspice loops | Braces are taken by the parameter parser, and a variable name runs on into a following dot | Node names and suffixes kept in whole `set` variables |
 | Warped-time stimulus stopped ngspice with "PWL(expr, points...) only literal points are supported" | A B source's `pwl` takes numbers only, and its points named parameters | Each point that is an expression is put in braces, so the parameter parser turns it into a number first |
 | The same stimulus then failed ngspice's parse-tree check | `pwl` was given an expression of `v(tw)` as its argument | One B-source node for the phase of each periodic table, and `pwl` of that node |
+| Trim step moved by 0.3 ps between runs at 20 ps and 50 ps, and read 0.37 ps lower than the cubic crossing on the same run | `meas ... when` rounds the instant to 7 digits (0.1 ps at 560 ns) and draws a straight line between points | The deck writes S2's gate, and Python finds each crossing with a cubic through the two points on each side; the steps at 20 ps and 50 ps then agree within 0.08 ps |
+| Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench keeps a 20 ps step |
 
 ## Whole circuit
 
