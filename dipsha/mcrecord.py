@@ -12,17 +12,12 @@ OPTIONAL = ["skew_trimmed_signed_ps"]
 
 
 def sample_figures(log):
-    """Figures that one sample's command log printed, each exactly once."""
+    """Figures that one sample's command log printed, each exactly once (an optional one at most once)."""
     text = open(log).read()
     found = {}
-    for name in FIGURES:
+    for name in FIGURES + OPTIONAL:
         values = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if len(values) != 1:
-            raise ValueError(f"{log}: {name} printed {len(values)} times")
-        found[name] = float(values[0])
-    for name in OPTIONAL:
-        values = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if len(values) > 1:
+        if len(values) > 1 or not values and name not in OPTIONAL:
             raise ValueError(f"{log}: {name} printed {len(values)} times")
         found[name] = float(values[0]) if values else ""
     return found
