@@ -26,20 +26,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Csn model=cap_mim_m3_1 W=8.5 L
 C {lab_pin.sym} 800 -30 0 0 {name=l3 lab=cmc}
 C {lab_pin.sym} 800 30 0 0 {name=l4 lab=outn}
 T {sense, as Csp} 840 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1p model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1p model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l5 lab=rc1}
 C {lab_pin.sym} 1200 30 0 0 {name=l6 lab=rop1}
-T {refresh 100 fF: the common-mode
-step at each swap stays small} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C1n model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {refresh 150 fF, as the sense: each swap
+removes half of a common-mode error} 1240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C1n model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l7 lab=rc1}
 C {lab_pin.sym} 1600 30 0 0 {name=l8 lab=ron1}
 T {refresh, as C1p} 1640 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C2p model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C2p model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l9 lab=rc2}
 C {lab_pin.sym} 2000 30 0 0 {name=l10 lab=rop2}
 T {refresh, as C1p} 2040 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2n model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2n model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 0 {name=l11 lab=rc2}
 C {lab_pin.sym} 2400 30 0 0 {name=l12 lab=ron2}
 T {refresh, as C1p} 2440 -40 0 0 0.2 0.2 {}
