@@ -66,8 +66,8 @@ iinjn 0 lvoutn dc 0 ac {im*(cm - 0.5)}
 bon lon 0 v = v(vdd)
 boff loff 0 v = 0
 blbot lbot 0 v = v(vdd)/2
-xlbank lvoutp lvoutn lcapp lcapn lbotp lbotn lon loff lon loff lon lbot lbot lbot vdd 0 dipsha_nextstage
-xlidle lvoutp lvoutn licapp licapn libotp libotn loff lon lon lon loff lbot lbot lbot vdd 0 dipsha_nextstage
+xlbank lvoutp lvoutn lcapp lcapn lbotp lbotn lon loff lon loff loff lon lbot lbot lbot vdd 0 dipsha_nextstage
+xlidle lvoutp lvoutn licapp licapn libotp libotn loff lon lon loff lon loff lbot lbot lbot vdd 0 dipsha_nextstage
 
 * hold levels through 1 Gohm
 * A 1 Tohm pin loses up to half a volt to the junction leakage of the pinned node (about 0.5 pA),

@@ -98,6 +98,8 @@ bcony cony 0 v = v(vdd)*v(conny)
 bconyb cony_b 0 v = v(vdd)*(1 - v(conny))
 bsampxg sampx_g 0 v = v(vdd)*v(sampx)
 bsampyg sampy_g 0 v = v(vdd)*v(sampy)
+bsampxb sampx_b 0 v = v(vdd)*(1 - v(sampx))
+bsampyb sampy_b 0 v = v(vdd)*(1 - v(sampy))
 bprexg prex_g 0 v = v(vdd)*v(prex)
 bprexb prex_b 0 v = v(vdd)*(1 - v(prex))
 bpreyg prey_g 0 v = v(vdd)*v(prey)
@@ -109,9 +111,9 @@ bpreyn preyn 0 v = v(vdd)/2 - prely/2
 bvbot vbot 0 v = v(vdd)/2
 
 * next-stage banks
-xbankx voutp voutn capxp capxn botxp botxn conx conx_b sampx_g prex_g prex_b prexp prexn vbot vdd 0
+xbankx voutp voutn capxp capxn botxp botxn conx conx_b sampx_g sampx_b prex_g prex_b prexp prexn vbot vdd 0
 + dipsha_nextstage
-xbanky voutp voutn capyp capyn botyp botyn cony cony_b sampy_g prey_g prey_b preyp preyn vbot vdd 0
+xbanky voutp voutn capyp capyn botyp botyn cony cony_b sampy_g sampy_b prey_g prey_b preyp preyn vbot vdd 0
 + dipsha_nextstage
 .include nextstage.sp
 
