@@ -82,13 +82,13 @@ C {lab_pin.sym} 2380 400 0 0 {name=l42 lab=vbnc}
 C {lab_pin.sym} 2420 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 2420 400 0 0 {name=l44 lab=vss}
 T {triode bottom: 0.27 V for the sinks} 2440 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M3 W=2.67 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M3 W=10.68 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l45 lab=vbref}
 C {lab_pin.sym} 380 800 0 0 {name=l46 lab=iref}
 C {lab_pin.sym} 420 830 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=l48 lab=vss}
-T {10 uA} 440 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MPR W=1.7 L=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {40 uA: each refresh dumps charge on vbref} 440 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MPR W=6.8 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 830 0 0 {name=l49 lab=vbref}
 C {lab_pin.sym} 780 800 0 0 {name=l50 lab=vbref}
 C {lab_pin.sym} 820 770 0 0 {name=l51 lab=vdd}
@@ -109,11 +109,11 @@ C {lab_pin.sym} 1620 830 0 0 {name=l59 lab=hs}
 C {lab_pin.sym} 1620 800 0 0 {name=l60 lab=vss}
 T {input-pair replica at the same current
 density and the same source level} 1640 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=RH W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=RH W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 770 0 0 {name=l61 lab=hs}
 C {lab_pin.sym} 2000 830 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1980 800 0 0 {name=l63 lab=vss}
-T {13 kohm: 0.27 V for tail and switch} 2040 720 0 0 0.2 0.2 {}
+T {16 kohm: 0.33 V for tail and switch} 2040 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MPD W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 0 {name=l64 lab=vg1}
 C {lab_pin.sym} 380 1200 0 0 {name=l65 lab=vg1}
@@ -146,3 +146,8 @@ C {lab_pin.sym} 2000 1170 0 0 {name=l80 lab=vsum}
 C {lab_pin.sym} 2000 1230 0 0 {name=l81 lab=vss}
 T {4 pF decoupling: a 2 pF reset dips vsum by
 tens of mV only} 2040 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l90 lab=vbref}
+C {lab_pin.sym} 800 1230 0 0 {name=l91 lab=vss}
+T {1 pF on vbref: a refresh moves it
+by a few mV only} 840 1100 0 0 0.2 0.2 {}
