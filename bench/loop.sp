@@ -13,9 +13,8 @@ DIPSHA loop bench
 .param vm=0 im=0 cm=0 iprobe=0
 
 * hold levels of the nodes that float in hold, from the transient
-.param lsump=0.9 lsumn=0.9 lcmc=0.9
-.param ls3p=2.7 ls3n=2.7 ls1p=2.7 ls1n=2.7 ls2p=2.7 ls2n=2.7
-.param lg3p=2.7 lg3n=2.7 lg1p=2.7 lg1n=2.7 lg2p=2.7 lg2n=2.7
+.param lsum=0.9 lcmc=0.9 ls3=2.7 ls1=2.7 ls2=2.7 lg3=2.7 lg1=2.7 lg2=2.7
+.param dsum=0 ds3=0 ds1=0 ds2=0 dg3=0 dg1=0 dg2=0
 
 .include ../spice/dipsha_sha.sp
 .include include/stimulus.sp
@@ -74,21 +73,23 @@ xlidle lvoutp lvoutn licapp licapn libotp libotn loff lon lon loff lon loff lbot
 * so the pins are 1 Gohm, a corner near 100 Hz with the 1 pF of Cs, a decade below the sweep.
 * Pins of 10 Mohm were tried and moved the outputs' operating point four times further from the
 * transient at tt. The pins of the channel that is not held are 1e18 ohm.
-vlsump nlsump 0 {lsump}
-vlsumn nlsumn 0 {lsumn}
+* Each pair is passed as its mean and its difference. alterparam carries 6 digits, and 1 uV
+* between the summing nodes moves an open-loop output by 4.5 mV.
+vlsump nlsump 0 {lsum + dsum/2}
+vlsumn nlsumn 0 {lsum - dsum/2}
 vlcmc nlcmc 0 {lcmc}
-vls3p nls3p 0 {ls3p}
-vls3n nls3n 0 {ls3n}
-vls1p nls1p 0 {ls1p}
-vls1n nls1n 0 {ls1n}
-vls2p nls2p 0 {ls2p}
-vls2n nls2n 0 {ls2n}
-vlg3p nlg3p 0 {lg3p}
-vlg3n nlg3n 0 {lg3n}
-vlg1p nlg1p 0 {lg1p}
-vlg1n nlg1n 0 {lg1n}
-vlg2p nlg2p 0 {lg2p}
-vlg2n nlg2n 0 {lg2n}
+vls3p nls3p 0 {ls3 + ds3/2}
+vls3n nls3n 0 {ls3 - ds3/2}
+vls1p nls1p 0 {ls1 + ds1/2}
+vls1n nls1n 0 {ls1 - ds1/2}
+vls2p nls2p 0 {ls2 + ds2/2}
+vls2n nls2n 0 {ls2 - ds2/2}
+vlg3p nlg3p 0 {lg3 + dg3/2}
+vlg3n nlg3n 0 {lg3 - dg3/2}
+vlg1p nlg1p 0 {lg1 + dg1/2}
+vlg1n nlg1n 0 {lg1 - dg1/2}
+vlg2p nlg2p 0 {lg2 + dg2/2}
+vlg2n nlg2n 0 {lg2 - dg2/2}
 rpinsxp nlsump xac.sxp {holdy ? 1e18 : 1e9}
 rpinsxn nlsumn xac.sxn {holdy ? 1e18 : 1e9}
 rpinsyp nlsump xac.syp {holdy ? 1e9 : 1e18}
@@ -199,21 +200,35 @@ foreach channel 0 1
   else
     alterparam c1on=0
   end
-  alterparam lsump=$&hsump
-  alterparam lsumn=$&hsumn
+  let pinmean = (hsump + hsumn)/2
+  let pindiff = hsump - hsumn
+  alterparam lsum=$&pinmean
+  alterparam dsum=$&pindiff
   alterparam lcmc=$&hcmc
-  alterparam ls3p=$&ht3p
-  alterparam ls3n=$&ht3n
-  alterparam lg3p=$&hg3p
-  alterparam lg3n=$&hg3n
-  alterparam ls1p=$&ht1p
-  alterparam ls1n=$&ht1n
-  alterparam lg1p=$&hg1p
-  alterparam lg1n=$&hg1n
-  alterparam ls2p=$&ht2p
-  alterparam ls2n=$&ht2n
-  alterparam lg2p=$&hg2p
-  alterparam lg2n=$&hg2n
+  let pinmean = (ht3p + ht3n)/2
+  let pindiff = ht3p - ht3n
+  alterparam ls3=$&pinmean
+  alterparam ds3=$&pindiff
+  let pinmean = (hg3p + hg3n)/2
+  let pindiff = hg3p - hg3n
+  alterparam lg3=$&pinmean
+  alterparam dg3=$&pindiff
+  let pinmean = (ht1p + ht1n)/2
+  let pindiff = ht1p - ht1n
+  alterparam ls1=$&pinmean
+  alterparam ds1=$&pindiff
+  let pinmean = (hg1p + hg1n)/2
+  let pindiff = hg1p - hg1n
+  alterparam lg1=$&pinmean
+  alterparam dg1=$&pindiff
+  let pinmean = (ht2p + ht2n)/2
+  let pindiff = ht2p - ht2n
+  alterparam ls2=$&pinmean
+  alterparam ds2=$&pindiff
+  let pinmean = (hg2p + hg2n)/2
+  let pindiff = hg2p - hg2n
+  alterparam lg2=$&pinmean
+  alterparam dg2=$&pindiff
   reset
   op
 
@@ -281,11 +296,26 @@ foreach channel 0 1
     let loop = ($voltplot$dottv*ti - 1)/($voltplot$dottv + ti + 2)
     let loopdb = db(loop)
     let loopph = 180/pi*cph(loop)
-    * A crossing that is not found leaves the margin at -1000, which fails the row.
+    * Find the crossing on the vectors, so that a missing one prints a margin of -1000 and fails
+    * the row rather than voiding the run.
+    let freq = real(frequency)
     let ugf = 0
     let phugf = -1180
-    meas ac ugf when loopdb=0 fall=1
-    meas ac phugf find loopph at=ugf
+    let npts = length(loopdb)
+    let k = 1
+    while k < npts
+      let above = loopdb[k-1]
+      let below = loopdb[k]
+      if above >= 0
+        if below < 0
+          let frac = above/(above - below)
+          let ugf = exp(ln(freq[k-1]) + frac*(ln(freq[k]) - ln(freq[k-1])))
+          let phugf = loopph[k-1] + frac*(loopph[k] - loopph[k-1])
+          let k = npts
+        end
+      end
+      let k = k + 1
+    end
     let pm = 180 + phugf
     let lowgain = loopdb[0]
     echo "channel $channel mode $mode: loop gain $&lowgain dB at 1 kHz, crossing $&ugf Hz, margin $&pm deg"
