@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist typ corners mc step step-table test pytest signoff clean
+.PHONY: all netlist typ corners mc step step-table settlepoint test pytest signoff clean
 
 all: netlist
 
@@ -77,6 +77,20 @@ step-table:
 	      sed -E 's/ (h[a-z0-9]+|ugf|phugf)=[^,]*,//g'; \
 	  done; done; } > runs/step.txt
 	@cat runs/step.txt
+
+# where a DC record of the benches' own timing settles within 0.05 LSB, at every corner
+settlepoint: netlist
+	@mkdir -p build/settlepoint runs
+	@for corner in $(CORNERS); do echo $$corner; done | \
+	  xargs -P $$(nproc) -I{} sh -c 'echo "settlepoint: DC record at {}"; \
+	    signoff sim $(CONFIG) startup --corner {} --samples 0 --at rampon=0 --at nwarm=1 --at count=48 \
+	      -j 1 --out build/settlepoint/{} > build/settlepoint/{}.log 2>&1 || true'
+	@{ echo "# make settlepoint $(STAMP), schematic: first sample after release from which a DC record stays within 0.05 LSB"; \
+	  for corner in $(CORNERS); do \
+	    folder=$$(dirname $$(find build/settlepoint/$$corner -name held.txt | head -1) 2>/dev/null); \
+	    echo "$$corner $$(python3 -m dipsha.post settlepoint $$folder 2>&1 | tr '\n' ' ')"; \
+	  done; } > runs/settlepoint.txt
+	@cat runs/settlepoint.txt
 
 pytest:
 	python3 -m pytest -q tests

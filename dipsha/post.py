@@ -63,29 +63,42 @@ def startup(folder):
     print(f"ready_ns = {(ready - ramp[0]) * 1e9:.2f}")
 
 
-def ready_time(samples, index, ts0, tck, band, settled=4):
-    """Instant from which every held value stays within band of its channel's final value.
+def settled_from(samples, index, band, tail=16, drift=0.1 * LSB):
+    """First sample from which every held value stays within band of its channel's final value.
 
-    A held value counts from the end of its hold phase, ts0 + (k+1)*tck. The final value of a
-    channel is the mean of its last `settled` samples, which must agree within the band, or the
-    record is too short to show start-up.
+    The final value of a channel is the mean of its samples among the record's last `tail`, which
+    must all lie within `drift` of each other, or the record is too short to show the settling.
     """
+    if index.size < tail + 2:
+        raise RecordError("record too short to show settling")
     late = None
     for channel in (0, 1):
-        values = samples[index % 2 == channel]
-        taken = index[index % 2 == channel]
-        if values.size <= settled:
-            raise RecordError("record too short for start-up")
-        final = values[-settled:].mean()
-        if np.ptp(values[-settled:]) > band:
-            raise RecordError(f"channel {'XY'[channel]} has not settled within the record")
+        mine = index % 2 == channel
+        values = samples[mine]
+        taken = index[mine]
+        ending = values[taken >= index[-tail]]
+        if np.ptp(ending) > drift:
+            raise RecordError(f"channel {'XY'[channel]} drifts by {np.ptp(ending) * 1e3:.3f} mV over the last {tail} samples")
+        final = ending.mean()
         outside = np.nonzero(np.abs(values - final) > band)[0]
         first_inside = taken[outside[-1] + 1] if outside.size else taken[0]
         late = first_inside if late is None else max(late, first_inside)
-    return ts0 + (late + 1) * tck
+    return late
 
 
-BENCHES = {"sine": sine, "settle": settle, "startup": startup}
+def ready_time(samples, index, ts0, tck, band):
+    """Instant from which every held value stays within band, from the end of its hold phase."""
+    return ts0 + (settled_from(samples, index, band) + 1) * tck
+
+
+def settlepoint(folder):
+    """Sample after release from which a DC record stays within 0.05 LSB (records start there)."""
+    ts0, tck, first, count, fin = timing(folder)
+    samples, index = held(folder, record=(ts0, tck, first, count, fin))
+    print(f"settled_sample = {settled_from(samples, index, 0.05 * LSB)}")
+
+
+BENCHES = {"sine": sine, "settle": settle, "startup": startup, "settlepoint": settlepoint}
 
 
 def main(argv):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dipsha.match import fit, trim_setting, trimmed_skew
-from dipsha.post import LSB, ready_time
+from dipsha.post import LSB, ready_time, settled_from
 from dipsha.post import main as post_main
 from dipsha.records import RecordError
 
@@ -65,6 +65,32 @@ def test_unsettled_record_fails():
     values = settling(index, 0, 0) + np.where(index > 44, 0.01 * index, 0)
     with pytest.raises(RecordError):
         ready_time(values, index, 0.0, TCK, LSB)
+
+
+def test_slow_tail_fails_rather_than_reading_early():
+    # 20 mV decaying with 1 us: four samples agree within 1 LSB long before the tail is flat
+    index = np.arange(48)
+    values = settling(index, 0, 0) + 0.02 * np.exp(-index * TCK / 1e-6)
+    with pytest.raises(RecordError, match="drifts"):
+        ready_time(values, index, 0.0, TCK, LSB)
+
+
+def test_tail_within_a_tenth_of_an_lsb_is_accepted():
+    index = np.arange(48)
+    values = settling(index, 12, 0) + np.where(index >= 32, 0.09 * LSB * (index - 32) / 15, 0)
+    ready = ready_time(values, index, 0.0, TCK, LSB)
+    assert ready == pytest.approx(13 * TCK)
+
+
+@pytest.mark.parametrize("late_x, late_y, expected", [(9, 14, 15), (14, 9, 14)])
+def test_settle_point_uses_a_twentieth_of_an_lsb(late_x, late_y, expected):
+    # 0.1 LSB left before the settle point: outside 0.05 LSB, inside the start-up band
+    index = np.arange(48)
+    values = np.where(index % 2 == 0, 0.3, -0.3)
+    values = values + np.where((index % 2 == 0) & (index < late_x), 0.1 * LSB, 0)
+    values = values - np.where((index % 2 == 1) & (index < late_y), 0.1 * LSB, 0)
+    assert settled_from(values, index, 0.05 * LSB) == expected
+    assert settled_from(values, index, LSB) == 1
 
 
 def write_record(folder, name, skew_y, offset_y, gain_y):
