@@ -219,3 +219,9 @@ N 1100 150 1280 150 {}
 T {Cc 0.74 pF into the cascode source:
 0.5 pF minimum for noise, tail/Cc
 slews 1.2 V in under 3 ns} -1240 190 0 0 0.2 0.2 {}
+C {lab_wire.sym} -700 -360 0 0 {name=l57 lab=fp}
+C {lab_wire.sym} 600 -330 0 0 {name=l58 lab=fn}
+C {lab_wire.sym} 300 -200 0 0 {name=l59 lab=o1p}
+C {lab_wire.sym} -400 -170 0 0 {name=l60 lab=o1n}
+C {lab_wire.sym} -1050 0 0 0 {name=l61 lab=np}
+C {lab_wire.sym} 1050 0 0 0 {name=l62 lab=nn}

@@ -220,3 +220,8 @@ N 1460 70 1520 70 {}
 C {lab_pin.sym} 1520 70 2 0 {name=l39 lab=vbnc}
 N 1820 -170 1880 -170 {}
 C {lab_pin.sym} 1880 -170 2 0 {name=l40 lab=vbref}
+C {lab_wire.sym} 1100 -180 0 0 {name=l41 lab=pcs}
+C {lab_wire.sym} 1460 180 0 0 {name=l42 lab=ncs}
+C {lab_wire.sym} 2180 -100 0 0 {name=l43 lab=vsr}
+C {lab_wire.sym} 2180 150 0 0 {name=l44 lab=hs}
+C {lab_wire.sym} 2540 130 0 0 {name=l45 lab=vg1}

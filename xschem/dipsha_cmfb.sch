@@ -124,6 +124,9 @@ T {refresh 150 fF, as the sense:
 each swap removes half of
 a common-mode error} 1110 -260 0 0 0.2 0.2 {}
 T {refresh, as C1p} 1110 220 0 0 0.2 0.2 {}
+C {lab_wire.sym} 590 -260 0 0 {name=l36 lab=rop1}
+C {lab_wire.sym} 590 260 0 0 {name=l37 lab=ron1}
+C {lab_wire.sym} 1080 -100 0 0 {name=l38 lab=rc1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -330 2 1 {name=M2a W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -330 0 1 {name=M2b W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -330 2 1 {name=M2g W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -133,29 +136,29 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 330 2 0 {name=M2d W=2 L=0.35 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 330 0 0 {name=M2i W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 330 2 0 {name=M2j W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1520 -330 1540 -330 {}
-C {lab_pin.sym} 1540 -330 2 0 {name=l36 lab=vss}
+C {lab_pin.sym} 1540 -330 2 0 {name=l39 lab=vss}
 N 1820 -330 1840 -330 {}
-C {lab_pin.sym} 1840 -330 2 0 {name=l37 lab=vss}
+C {lab_pin.sym} 1840 -330 2 0 {name=l40 lab=vss}
 N 1520 330 1540 330 {}
-C {lab_pin.sym} 1540 330 2 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1540 330 2 0 {name=l41 lab=vss}
 N 1820 330 1840 330 {}
-C {lab_pin.sym} 1840 330 2 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1840 330 2 0 {name=l42 lab=vss}
 N 1640 -330 1620 -330 {}
-C {lab_pin.sym} 1620 -330 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 1620 -330 0 0 {name=l43 lab=vdd}
 N 1940 -330 1920 -330 {}
-C {lab_pin.sym} 1920 -330 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1920 -330 0 0 {name=l44 lab=vdd}
 N 1640 330 1620 330 {}
-C {lab_pin.sym} 1620 330 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 1620 330 0 0 {name=l45 lab=vdd}
 N 1940 330 1920 330 {}
-C {lab_pin.sym} 1920 330 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1480 -330 0 0 {name=l44 lab=c2}
-C {lab_pin.sym} 1680 -330 2 0 {name=l45 lab=c2_b}
-C {lab_pin.sym} 1780 -330 0 0 {name=l46 lab=c2_b}
-C {lab_pin.sym} 1980 -330 2 0 {name=l47 lab=c2}
-C {lab_pin.sym} 1480 330 0 0 {name=l48 lab=c2}
-C {lab_pin.sym} 1680 330 2 0 {name=l49 lab=c2_b}
-C {lab_pin.sym} 1780 330 0 0 {name=l50 lab=c2_b}
-C {lab_pin.sym} 1980 330 2 0 {name=l51 lab=c2}
+C {lab_pin.sym} 1920 330 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 1480 -330 0 0 {name=l47 lab=c2}
+C {lab_pin.sym} 1680 -330 2 0 {name=l48 lab=c2_b}
+C {lab_pin.sym} 1780 -330 0 0 {name=l49 lab=c2_b}
+C {lab_pin.sym} 1980 -330 2 0 {name=l50 lab=c2}
+C {lab_pin.sym} 1480 330 0 0 {name=l51 lab=c2}
+C {lab_pin.sym} 1680 330 2 0 {name=l52 lab=c2_b}
+C {lab_pin.sym} 1780 330 0 0 {name=l53 lab=c2_b}
+C {lab_pin.sym} 1980 330 2 0 {name=l54 lab=c2}
 N 1520 -360 1520 -400 {}
 N 1640 -360 1640 -400 {}
 N 1820 -360 1820 -480 {}
@@ -189,17 +192,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -100 2 1 {name=M2f W=2 L=0.35 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 100 2 1 {name=M2k W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 100 0 0 {name=M2l W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2180 -100 2200 -100 {}
-C {lab_pin.sym} 2200 -100 2 0 {name=l52 lab=vss}
+C {lab_pin.sym} 2200 -100 2 0 {name=l55 lab=vss}
 N 2180 100 2200 100 {}
-C {lab_pin.sym} 2200 100 2 0 {name=l53 lab=vss}
+C {lab_pin.sym} 2200 100 2 0 {name=l56 lab=vss}
 N 2320 -100 2340 -100 {}
-C {lab_pin.sym} 2340 -100 2 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 2340 -100 2 0 {name=l57 lab=vdd}
 N 2320 100 2340 100 {}
-C {lab_pin.sym} 2340 100 2 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 2140 -100 0 0 {name=l56 lab=c2}
-C {lab_pin.sym} 2280 -100 0 0 {name=l57 lab=c2_b}
-C {lab_pin.sym} 2140 100 0 0 {name=l58 lab=c2_b}
-C {lab_pin.sym} 2280 100 0 0 {name=l59 lab=c2}
+C {lab_pin.sym} 2340 100 2 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 2140 -100 0 0 {name=l59 lab=c2}
+C {lab_pin.sym} 2280 -100 0 0 {name=l60 lab=c2_b}
+C {lab_pin.sym} 2140 100 0 0 {name=l61 lab=c2_b}
+C {lab_pin.sym} 2280 100 0 0 {name=l62 lab=c2}
 N 2180 -70 2180 -60 {}
 N 2320 -70 2320 -60 {}
 N 2180 70 2180 60 {}
@@ -217,6 +220,9 @@ N 2320 140 2320 130 {}
 N 2180 140 2080 140 {}
 T {refresh, as C1p} 2110 -260 0 0 0.2 0.2 {}
 T {refresh, as C1p} 2110 220 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1590 -260 0 0 {name=l63 lab=rop2}
+C {lab_wire.sym} 1590 260 0 0 {name=l64 lab=ron2}
+C {lab_wire.sym} 2080 -100 0 0 {name=l65 lab=rc2}
 T {set 1: on the outputs while c1 is high,
 refreshed to vcm and vbref while c1 is low} 500 560 0 0 0.25 0.25 {}
 T {set 2: as set 1 on c2} 1500 560 0 0 0.25 0.25 {}
@@ -238,7 +244,7 @@ N -250 60 1180 60 {}
 N 1180 60 1320 60 {}
 N 1320 60 2180 60 {}
 N 2180 60 2320 60 {}
-C {lab_pin.sym} 700 480 0 0 {name=l60 lab=vcm}
+C {lab_pin.sym} 700 480 0 0 {name=l66 lab=vcm}
 N 700 480 820 480 {}
 N 820 480 940 480 {}
 N 940 480 1820 480 {}
