@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist typ corners mc step step-table settlepoint test pytest signoff clean
+.PHONY: all netlist typ corners mc step step-table settlepoint crossings test pytest signoff clean
 
 all: netlist
 
@@ -91,6 +91,25 @@ settlepoint: netlist
 	    echo "$$corner $$(python3 -m dipsha.post settlepoint $$folder 2>&1 | tr '\n' ' ')"; \
 	  done; } > runs/settlepoint.txt
 	@cat runs/settlepoint.txt
+
+# each bench once at the crossings of the ranges, and the sine with a 1.5 Vpp input at ff_cold
+CROSSINGS_CONFIG := bench/crossings/dipsha_crossings.toml
+CROSSINGS := ss_cold_hv ff_hot_lv ff_cold_rc_high ss_hot_rc_low
+CROSSING_BENCHES := sine settle loop startup match
+crossings: netlist
+	@mkdir -p build/crossings runs
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done; \
+	  echo "sine ff_cold ain=0.75"; echo "settle ff_cold asq=0.75"; } | \
+	  xargs -P $$(nproc) -L 1 sh -c 'bench=$$0 corner=$$1 at=$${2:-}; run=$$bench.$$corner$${at:+.overdrive}; \
+	    echo "crossings: $$bench at $$corner $$at"; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 $${at:+--at $$at} -j 1 \
+	      --out build/crossings/$$run > build/crossings/$$run.log 2>&1 || true'
+	@{ echo "# make crossings $(STAMP), schematic: every bench once at each crossing, failures too"; \
+	  for log in build/crossings/*.log; do \
+	    echo "## $$(basename $$log .log)"; \
+	    grep -E "^[a-z]+ [a-z_]+( [a-z]+=[^:]*)?: |^row |not measured|gave no value|rror" $$log || echo "no figures, see $$log"; \
+	  done; } > runs/crossings.txt
+	@cat runs/crossings.txt
 
 pytest:
 	python3 -m pytest -q tests

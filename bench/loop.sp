@@ -241,6 +241,9 @@ foreach channel 0 1
   if distance > $worst_dist
     set worst_dist = "$&distance"
   end
+  let opoutp = v(lvoutp)
+  let opoutn = v(lvoutn)
+  echo "channel $channel outputs: operating point $&opoutp $&opoutn V, transient $leveloutp $leveloutn V"
   let steer = v($steer) - v(xac.xamp.t)
   let tail = v(xac.xamp.t)
   let stack = tail + steer
