@@ -145,7 +145,7 @@ N 2180 -260 2180 -300 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 100 0 0 {name=MNR W=6.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 100 0 0 {name=l27 lab=vss}
 N 2180 100 2200 100 {}
-C {sky130_fd_pr/res_high_po.sym} 2180 200 0 0 {name=RH W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2180 200 0 0 {name=RH W=0.35 L=16.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 200 0 0 {name=l28 lab=vss}
 N 2180 130 2180 170 {}
 N 2180 230 2180 300 {}
@@ -159,7 +159,7 @@ T {30 uA: 20 uA for MNR,
 T {input-pair replica at the
 same current density and
 the same source level} 2270 10 0 0 0.2 0.2 {}
-T {16 kohm: 0.33 V for
+T {17.9 kohm: 0.36 V for
 tail and switch} 2270 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2140 -230 0 0 {name=l29 lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -50 0 0 {name=MPD W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
