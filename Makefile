@@ -4,13 +4,15 @@ CELLS := dipsha_sampler dipsha_amp dipsha_cmfb dipsha_bias dipsha_clkgen
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/dipsha.toml
+CORE_CONFIG := signoff/dipsha_core.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FIN ?= 29.0625MHz
 FIN_HZ = $(shell echo '$(FIN)' | sed -e 's/GHz$$/e9/' -e 's/MHz$$/e6/' -e 's/kHz$$/e3/' -e 's/Hz$$//')
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist typ corners mc step step-table test pytest signoff clean
+.PHONY: all netlist layout picture typ corners mc pex step step-table test pytest signoff clean
 
 all: netlist
 
@@ -26,6 +28,34 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q '^\*\*\.subckt' $@ || grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: top subckt is not $*"; exit 1; }
+
+# draw the core cells in Magic and print their areas
+layout:
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	@echo "layout: drawing dipsha_amp and dipsha_cmfb"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dipsha_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep '^layout:' build/layout/magic.log
+	@test -s build/layout/dipsha_amp.gds && test -s build/layout/dipsha_cmfb.gds || \
+	  { echo "layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+# picture of the drawn core for the documentation
+picture: layout
+	$(PYTHON_EXE) layout/snapshot.py doc/dipsha_core.png
+
+# settle bench on the extracted core at every corner, two runs at a time, failures recorded too
+pex: netlist layout
+	@mkdir -p runs build/pex
+	@echo "# make pex $(STAMP), commit $$(git rev-parse --short HEAD), extracted dipsha_amp and dipsha_cmfb, other blocks schematic" > runs/pex.txt
+	@for corner in $(CORNERS); do echo $$corner; done | \
+	  xargs -P 2 -I CORNER bash -c 'echo "pex: settle at CORNER"; \
+	    /usr/bin/time -f "cpu_s=%U" -o build/pex/CORNER.time \
+	      signoff sim $(CONFIG) settle --corner CORNER --samples 0 -j 1 --out build/pex/CORNER > build/pex/CORNER.log 2>&1 || true'
+	@for corner in $(CORNERS); do \
+	  line=$$(grep -E "^settle $$corner: " build/pex/$$corner.log || echo "settle $$corner: no figures, see build/pex/$$corner.log"); \
+	  echo "$$line $$(grep -o 'cpu_s=.*' build/pex/$$corner.time 2>/dev/null)" >> runs/pex.txt; \
+	done
+	@cat runs/pex.txt
 
 # whole SHA at typical on the 64-sample sine
 typ: netlist
@@ -84,8 +114,9 @@ pytest:
 # what CI runs
 test: pytest netlist signoff
 
-signoff: netlist
-	signoff run $(CONFIG)
+# both configurations, the core first; each runs even when the other fails
+signoff: netlist layout
+	@status=0; for config in $(CORE_CONFIG) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

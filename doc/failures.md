@@ -56,3 +56,14 @@ Each entry is a failure met while designing, with its cause and the fix that was
 |---|---|---|
 | Trim step of 16.7 ps at S2's gate at ss_cold, against 9 to 12 ps, although the clock generator's output moved by 11.9 ps | The trim resistor also slows the edge, and S2 turns off low on that edge (its gate at vsum + Vth) | Trim resistors R6 and R11 from L = 3 to 2 um: 11.7 ps at ss_cold and 8.1 ps at tt at S2's gate; the step still grows 1.4 times from tt to ss_cold, so 10 ps at tt and at most 12 ps at ss_cold cannot both hold |
 | First held sample after reset wrong by up to 0.4 V | While rst_n holds channel X in sampling, S2's boost capacitor has seen no edge, so the first sampling phase runs with S2 barely on | Records start after the sixth sample; the start-up row covers the recovery |
+
+## Core layout
+
+| failure | cause | fix |
+|---|---|---|
+| Generated devices had broken contacts ("Mcon width must be at least 0.17um") | The kit's contact and via helpers read the box in the current units, which the script had set to microns | Devices and vias are drawn with Magic's internal units |
+| GDS structures were named after their file paths | `save build/layout/NAME` renames the cell to the path | The script works inside `build/layout` and saves by cell name |
+| 72 met1 minimum-area errors in the CMFB | The unused poly contact of each small device is a met1 pad of 0.07 um2 | Both gate rows of every device get a met1 bar |
+| Met3 minimum-area errors at the capacitor via stacks | A via2 and a via3 alone leave under 0.24 um2 of met3 | Each intermediate metal of a stack gets a 0.5 um square |
+| Latch-up rules LU.2 and LU.3 | The cascode PMOS row was over 15 um from the only n-tap, and the second-stage NMOS over 15 um from the p-tap rail | A second n-tap row at the bottom of the n-well and a p-tap column beside each second-stage device |
+| LVS: fn and fp merged, folding PMOS seen as one device | The fn riser started on the fp track of the upper quad row | The fn riser starts on the fn track |
