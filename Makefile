@@ -5,6 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/dipsha.toml
 CORE_CONFIG := signoff/dipsha_core.toml
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FIN ?= 29.0625MHz
 FIN_HZ = $(shell echo '$(FIN)' | sed -e 's/GHz$$/e9/' -e 's/MHz$$/e6/' -e 's/kHz$$/e3/' -e 's/Hz$$//')

@@ -67,3 +67,5 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Met3 minimum-area errors at the capacitor via stacks | A via2 and a via3 alone leave under 0.24 um2 of met3 | Each intermediate metal of a stack gets a 0.5 um square |
 | Latch-up rules LU.2 and LU.3 | The cascode PMOS row was over 15 um from the only n-tap, and the second-stage NMOS over 15 um from the p-tap rail | A second n-tap row at the bottom of the n-well and a p-tap column beside each second-stage device |
 | LVS: fn and fp merged, folding PMOS seen as one device | The fn riser started on the fp track of the upper quad row | The fn riser starts on the fn track |
+| Local-interconnect width errors at the corners of the quad's substrate ring | The li of each side stopped short of the strip end, leaving a notch where two sides meet | The li of a tap strip runs past both ends of its contacts |
+| Contact spacing errors where a p-tap column met the substrate rail | The column's contacts overlapped the rail's | The column starts above the rail and joins it on met1 |
