@@ -15,7 +15,7 @@ proc rect {layer x0 y0 x1 y1} {
 proc hwire {layer y x0 x1 {w 0.3}} {rect $layer $x0 [expr {$y - $w / 2}] $x1 [expr {$y + $w / 2}]}
 proc vwire {layer x y0 y1 {w 0.3}} {rect $layer [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1}
 
-# via n joins metal n and n + 1
+# join metal n to metal n + 1
 proc via {n x y} {
     set h [dict get {1 0.13 2 0.14 3 0.16} $n]
     box values [q [expr {$x - $h}]] [q [expr {$y - $h}]] [q [expr {$x + $h}]] [q [expr {$y + $h}]]
@@ -29,14 +29,14 @@ proc stack {x y from to} {
     }
 }
 
-# met2 at y0 to met2 at y1 through a met3 riser
+# join met2 at y0 and y1 on met3
 proc riser {x y0 y1} {
     via 2 $x $y0
     vwire m3 $x $y0 $y1 0.4
     via 2 $x $y1
 }
 
-# substrate or well tap strip along a horizontal or vertical line, with its met1
+# draw a tap strip with its met1 rail
 proc tap {kind x0 y0 x1 y1} {
     set dx [expr {$y0 == $y1}]
     set dy [expr {1 - $dx}]
@@ -53,9 +53,9 @@ proc pin {name layer x y index} {
     port make $index
 }
 
-# Draw one device with the kit's generator in its own cell and place it
-# centred at x y. Its contact columns and gate rows are read back from the
-# saved cell, so the routing follows the generator's own grid snapping.
+# Generate a device in its own cell and place it centred at x y. Its contact
+# columns and gate rows are read back from the saved cell, because the
+# generator snaps its finger pitch to the grid.
 proc device {name model x y params} {
     global cell dev
     set sub ${cell}_$name
@@ -87,7 +87,7 @@ proc mos {name model x y w l nf} {
     device $name $model $x $y [list w $w l $l nf $nf guard 0 topc 1 botc 1]
 }
 
-# contact columns of one side: drain is every even column, source every odd one
+# list the drain (even) or source (odd) contact columns
 proc columns {name side} {
     global dev
     set out {}
@@ -99,14 +99,14 @@ proc columns {name side} {
     return $out
 }
 
-# join the drain or source columns with a met2 strap at height y
+# strap drain or source columns on met2
 proc strap {name side y} {
     set xs [columns $name $side]
     foreach x $xs {via 1 $x $y}
     hwire m2 $y [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}] 0.36
 }
 
-# join the poly contacts of one side (t or b) with a met1 bar; returns its height
+# join the top or bottom gate contacts on met1
 proc gate {name side {ext 0.5}} {
     global dev
     set y [expr {$side eq "t" ? [lindex $dev($name,gy) end] : [lindex $dev($name,gy) 0]}]
@@ -132,8 +132,7 @@ proc finish {} {
     gds write $cell.gds
 }
 
-# CMFB: twelve transmission gates in columns, nets on a met2 channel
-# between the NMOS and PMOS rows, capacitors in a row below
+# CMFB with transmission gates in columns over a met2 channel
 proc cmfb {} {
     newcell dipsha_cmfb
     set yn 0
@@ -188,7 +187,7 @@ proc cmfb {} {
         incr j
     }
 
-    # draw the capacitors, each plate taken up to its channel track
+    # place the capacitors and take each plate up to its track
     set caps {{cmc outp} {cmc outn} {rc1 rop1} {rc1 ron1} {rc2 rop2} {rc2 ron2}}
     set yc -10.5
     set c 0
@@ -208,12 +207,12 @@ proc cmfb {} {
         incr c
     }
 
-    # substrate and well taps
+    # draw the taps
     tap p -4 -5.3 $right -5.3
     tap n -4 [expr {$yp + 5.3}] $right [expr {$yp + 5.3}]
     rect nwell -4.4 [expr {$yp - 1.8}] [expr {$right + 0.4}] [expr {$yp + 5.9}]
 
-    # ports
+    # label the ports
     set index 0
     foreach net {outp outn vcm vbref cmc} {pin $net m2 0 $track($net) [incr index]}
     foreach phase $phases {pin $phase m2 [expr {$right - 0.5}] $low($phase) [incr index]}
@@ -222,9 +221,7 @@ proc cmfb {} {
     finish
 }
 
-# input quad: two rows of nf=2 units, common centroid, dummies at the ends,
-# inside a substrate ring; drains and sources on met2 tracks over the units,
-# gates on met2 tracks above each row
+# input pairs as a common-centroid quad in a substrate ring
 proc quad {} {
     set rows {
         28.0 {dummy xp xn yp yn yn yp xn xp dummy}
@@ -233,9 +230,11 @@ proc quad {} {
     set role {xp {fn csx sxp} xn {fp csx sxn} yp {fn csy syp} yn {fp csy syn}}
     set offset {fn 2.0 fp 0.7 csx -0.7 csy -2.0 sxp 3.8 sxn 4.4 syp 5.0 syn 5.6}
     foreach {y units} $rows {
+        # run the tracks of the row
         foreach {net dy} $offset {
             hwire m2 [expr {$y + $dy}] -19.6 22.8 [expr {$dy > 3 ? 0.3 : 0.36}]
         }
+        # draw the units and tie the dummies to the ring
         set i 0
         foreach unit $units {
             set x [expr {($i - 4.5) * 3.4}]
@@ -262,20 +261,21 @@ proc quad {} {
     foreach {net x} {fp -18.5 csx -19.3 fn 18.5 csy 19.3 sxp 20.1 sxn 20.9 syp 21.7 syn 22.5} {
         riser $x [expr {18.5 + [dict get $offset $net]}] [expr {28.0 + [dict get $offset $net]}]
     }
+
+    # draw the substrate ring
     tap p -17.5 14.5 17.5 14.5
     tap p -17.5 34.5 17.5 34.5
     tap p -17.5 14.5 -17.5 34.5
     tap p 17.5 14.5 17.5 34.5
 }
 
-# amplifier: sinks and tail at the bottom, quad in the centre, cascodes and
-# sources in one n-well at the top, compensation capacitors below
+# amplifier with the quad in the centre and the n-well rows on top
 proc amp {} {
     global dev
     newcell dipsha_amp
     quad
 
-    # tail, steering switches and cross-coupled sinks
+    # draw the tail, steering switches and cross-coupled sinks
     mos Mt sky130_fd_pr__nfet_01v8 0 7 10 0.5 8
     mos Msx sky130_fd_pr__nfet_01v8 -6 7 5 0.15 2
     mos Msy sky130_fd_pr__nfet_01v8 6 7 5 0.15 2
@@ -305,7 +305,7 @@ proc amp {} {
     riser -19.3 9.0 18.5
     riser 19.3 9.0 18.5
 
-    # folded cascode sinks and second stage
+    # draw the cascode sinks and the second stage
     foreach {name x} {Mncp -25 Mncn 25} {
         mos $name sky130_fd_pr__nfet_01v8 $x 20 5 0.35 8
         gate $name t
@@ -323,7 +323,7 @@ proc amp {} {
         strap $name s 18
     }
 
-    # p-channel rows
+    # draw the p-channel rows
     foreach {name x model nf l y} {
         Mlp -42 sky130_fd_pr__pfet_01v8_lvt 16 0.6 55  Mln 42 sky130_fd_pr__pfet_01v8_lvt 16 0.6 55
         Mpfp -25 sky130_fd_pr__pfet_01v8 16 0.5 55  Mpfn 25 sky130_fd_pr__pfet_01v8 16 0.5 55
@@ -350,18 +350,18 @@ proc amp {} {
     tap n -50.3 37 50.3 37
     rect nwell -50.8 36.4 50.8 62.6
 
-    # compensation capacitors: bottom plate on met3, top plate on met4
+    # place the compensation capacitors
     device Ccp sky130_fd_pr__cap_mim_m3_1 -38 -12 {w 19 l 19}
     device Ccn sky130_fd_pr__cap_mim_m3_1 38 -12 {w 19 l 19}
 
-    # one side of each mirrored pair of nets
+    # route each side of the mirrored nets
     foreach s {-1 1} {
-        # fp and fn: quad, cascode source, folding drain
+        # join fp and fn from the quad to the p-channel rows
         riser [expr {$s * 18.5}] [expr {$s > 0 ? 30.0 : 28.7}] 45.5
         hwire m2 45.5 [expr {$s * 18.5}] [expr {$s * 21.8}]
         riser [expr {$s * 22}] 45.5 52.5
 
-        # o1p and o1n: cascode drains, second-stage gate, sink gates
+        # join o1p and o1n to the second stage and the sinks
         set x [expr {$s * 24}]
         riser $x 10.775 40.5
         via 2 $x 21.5
@@ -376,7 +376,7 @@ proc amp {} {
         vwire m4 [expr {-$s * 27}] 10.775 [expr {$y + 0.2}] 0.4
         hwire m4 $y [expr {-$s * 27.2}] $x 0.4
 
-        # np and nn: cascode sources, sink drains, capacitor top plate
+        # join np and nn to the sinks and the capacitor top plates
         set x [expr {$s * 26}]
         riser $x 1.5 18.5
         via 2 $x 9.3
@@ -384,13 +384,13 @@ proc amp {} {
         hwire m4 1.5 $x [expr {$s * 31.2}] 0.4
         vwire m4 [expr {$s * 31}] -3.0 1.7 0.4
 
-        # outp and outn: load drain, second-stage drain, capacitor bottom plate
+        # join outp and outn to the capacitor bottom plates
         set x [expr {$s * 43}]
         via 2 $x 52.5
         vwire m3 $x -2.8 52.5 0.4
         via 2 $x 22
 
-        # second-stage sources and the ring to the substrate rail
+        # tie the second-stage sources and the ring to the rail
         riser [expr {$s * 41}] 0 18
         via 1 [expr {$s * 41}] 0
         vwire m1 [expr {$s * 28.8}] 0 4.3
@@ -404,7 +404,7 @@ proc amp {} {
         vwire m1 $x 0 1 0.5
     }
 
-    # ports
+    # label the ports; ex_b and ey_b drive nothing in the amplifier, so they get pads of their own
     set index 0
     foreach {net layer x y} {
         sxp m2 22.0 31.8  sxn m2 22.0 32.4  syp m2 22.0 33.0  syn m2 22.0 33.6

@@ -1,6 +1,4 @@
 DIPSHA core: loop gain of the drawn amplifier in hold
-* Channel X holds with its flip-around capacitors, channel Y's summing nodes sit at vsum.
-* The loop is broken at the amplifier outputs by voltage and current injection.
 
 .param zp=0 zn=0 jp=0 jn=0
 
@@ -32,7 +30,7 @@ rsxn sxn vsum 1g
 rsyp syp vsum 1
 rsyn syn vsum 1
 
-* loop break
+* break the loop at the amplifier outputs (voltage and current injection)
 vzp outp ap dc 0 ac {zp}
 vzn outn an dc 0 ac {zn}
 izp 0 outp dc 0 ac {jp}
