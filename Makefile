@@ -31,14 +31,17 @@ build/%.spice: xschem/%.sch
 	@! grep -q '^\*\*\.subckt' $@ || grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: top subckt is not $*"; exit 1; }
 
 # draw the core cells in Magic and print their areas
-layout:
+layout: build/layout/magic.log
+	@grep '^layout:' $<
+
+build/layout/magic.log: layout/dipsha_core.tcl
 	@rm -rf build/layout
 	@mkdir -p build/layout
 	@echo "layout: drawing dipsha_amp and dipsha_cmfb"
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dipsha_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep '^layout:' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.tmp 2>&1
 	@test -s build/layout/dipsha_amp.gds && test -s build/layout/dipsha_cmfb.gds || \
-	  { echo "layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+	  { echo "layout: Magic wrote no GDS, see build/layout/magic.tmp"; exit 1; }
+	@mv build/layout/magic.tmp $@
 
 # picture of the drawn core for the documentation
 picture: layout
@@ -59,7 +62,7 @@ pex: netlist layout
 	@cat runs/pex.txt
 
 # whole SHA at typical on the 64-sample sine
-typ: netlist
+typ: netlist layout
 	@mkdir -p runs
 	@echo "typ: sine at tt, input $(FIN) ($(FIN_HZ) Hz)"
 	signoff sim $(CONFIG) sine --corner tt --at fin=$(FIN_HZ) | tee runs/typ.log
@@ -67,7 +70,7 @@ typ: netlist
 	@grep -q 'sndr_db=' runs/typ.txt || { echo "typ: no SNDR figure"; exit 1; }
 
 # every bench at every corner, failures recorded too
-corners: netlist
+corners: netlist layout
 	@mkdir -p runs
 	@echo "# make corners $(STAMP), schematic" > runs/corners.txt
 	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
@@ -79,7 +82,7 @@ corners: netlist
 	@cat runs/corners.txt
 
 # fixed-seed mismatch set at 1.62 V, slow, -40 C, with the trimmed record run where the trim applies
-mc: netlist
+mc: netlist layout
 	@mkdir -p runs
 	DIPSHA_TRIMMED_RECORD=1 signoff sim $(CONFIG) match --corner ss_cold --samples 30 | tee runs/mc.log
 	python3 -m dipsha.mcrecord build/signoff/dipsha.sim.match/spec/match runs/mc.csv
@@ -88,7 +91,7 @@ mc: netlist
 # STEP_RUNS=match.ss_cold reruns one bench and tables it with the earlier runs
 STEP_RUNS ?= $(ALL_STEP_RUNS)
 ALL_STEP_RUNS := $(foreach bench,sine settle loop startup,$(foreach corner,tt ss_cold,$(bench).$(corner))) match.ss_cold
-step: netlist
+step: netlist layout
 	@mkdir -p build/step
 	@for run in $(STEP_RUNS); do for tmax in 20p 50p; do echo "$$run $$tmax"; done; done | \
 	  xargs -P $$(nproc) -L 1 bash -c 'run=$$0 tmax=$$1; bench=$${run%%.*} corner=$${run#*.}; \
