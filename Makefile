@@ -4,13 +4,16 @@ CELLS := dipsha_sampler dipsha_amp dipsha_cmfb dipsha_bias dipsha_clkgen
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/dipsha.toml
+CORE_CONFIG := signoff/dipsha_core.toml
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FIN ?= 29.0625MHz
 FIN_HZ = $(shell echo '$(FIN)' | sed -e 's/GHz$$/e9/' -e 's/MHz$$/e6/' -e 's/kHz$$/e3/' -e 's/Hz$$//')
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist typ corners mc step step-table settlepoint crossings test pytest signoff clean
+.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings test pytest signoff clean
 
 all: netlist
 
@@ -27,8 +30,39 @@ build/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q '^\*\*\.subckt' $@ || grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: top subckt is not $*"; exit 1; }
 
+# draw the core cells in Magic and print their areas
+layout: build/layout/magic.log
+	@grep '^layout:' $<
+
+build/layout/magic.log: layout/dipsha_core.tcl
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	@echo "layout: drawing dipsha_amp and dipsha_cmfb"
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.tmp 2>&1
+	@test -s build/layout/dipsha_amp.gds && test -s build/layout/dipsha_cmfb.gds || \
+	  { echo "layout: Magic wrote no GDS, see build/layout/magic.tmp"; exit 1; }
+	@mv build/layout/magic.tmp $@
+
+# picture of the drawn core for the documentation
+picture: layout
+	$(PYTHON_EXE) layout/snapshot.py doc/dipsha_core.png
+
+# settle bench on the extracted core at every corner, two runs at a time, failures recorded too
+pex: netlist layout
+	@mkdir -p runs build/pex
+	@echo "# make pex $(STAMP), commit $$(git rev-parse --short HEAD), extracted dipsha_amp and dipsha_cmfb, other blocks schematic" > runs/pex.txt
+	@for corner in $(CORNERS); do echo $$corner; done | \
+	  xargs -P 2 -I CORNER bash -c 'echo "pex: settle at CORNER"; \
+	    /usr/bin/time -f "cpu_s=%U" -o build/pex/CORNER.time \
+	      signoff sim $(CONFIG) settle --corner CORNER --samples 0 -j 1 --out build/pex/CORNER > build/pex/CORNER.log 2>&1 || true'
+	@for corner in $(CORNERS); do \
+	  line=$$(grep -E "^settle $$corner: " build/pex/$$corner.log || echo "settle $$corner: no figures, see build/pex/$$corner.log"); \
+	  echo "$$line $$(grep -o 'cpu_s=.*' build/pex/$$corner.time 2>/dev/null)" >> runs/pex.txt; \
+	done
+	@cat runs/pex.txt
+
 # whole SHA at typical on the 64-sample sine
-typ: netlist
+typ: netlist layout
 	@mkdir -p runs
 	@echo "typ: sine at tt, input $(FIN) ($(FIN_HZ) Hz)"
 	signoff sim $(CONFIG) sine --corner tt --at fin=$(FIN_HZ) | tee runs/typ.log
@@ -36,7 +70,7 @@ typ: netlist
 	@grep -q 'sndr_db=' runs/typ.txt || { echo "typ: no SNDR figure"; exit 1; }
 
 # every bench at every corner, failures recorded too
-corners: netlist
+corners: netlist layout
 	@mkdir -p runs
 	@echo "# make corners $(STAMP), schematic" > runs/corners.txt
 	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
@@ -48,7 +82,7 @@ corners: netlist
 	@cat runs/corners.txt
 
 # fixed-seed mismatch set at 1.62 V, slow, -40 C, with the trimmed record run where the trim applies
-mc: netlist
+mc: netlist layout
 	@mkdir -p runs
 	DIPSHA_TRIMMED_RECORD=1 signoff sim $(CONFIG) match --corner ss_cold --samples 30 | tee runs/mc.log
 	python3 -m dipsha.mcrecord build/signoff/dipsha.sim.match/spec/match runs/mc.csv
@@ -57,7 +91,7 @@ mc: netlist
 # STEP_RUNS=match.ss_cold reruns one bench and tables it with the earlier runs
 STEP_RUNS ?= $(ALL_STEP_RUNS)
 ALL_STEP_RUNS := $(foreach bench,sine settle loop startup,$(foreach corner,tt ss_cold,$(bench).$(corner))) match.ss_cold
-step: netlist
+step: netlist layout
 	@mkdir -p build/step
 	@for run in $(STEP_RUNS); do for tmax in 20p 50p; do echo "$$run $$tmax"; done; done | \
 	  xargs -P $$(nproc) -L 1 bash -c 'run=$$0 tmax=$$1; bench=$${run%%.*} corner=$${run#*.}; \
@@ -79,13 +113,13 @@ step-table:
 	@cat runs/step.txt
 
 # where a DC record of the benches' own timing settles within 0.05 LSB, at every corner
-settlepoint: netlist
+settlepoint: netlist layout
 	@mkdir -p build/settlepoint runs
 	@for corner in $(CORNERS); do echo $$corner; done | \
 	  xargs -P $$(nproc) -I{} sh -c 'echo "settlepoint: DC record at {}"; \
 	    signoff sim $(CONFIG) startup --corner {} --samples 0 --at rampon=0 --at nwarm=1 --at count=48 \
 	      -j 1 --out build/settlepoint/{} > build/settlepoint/{}.log 2>&1 || true'
-	@{ echo "# make settlepoint $(STAMP), schematic: first sample after release from which a DC record stays within 0.05 LSB"; \
+	@{ echo "# make settlepoint $(STAMP), extracted dipsha_amp and dipsha_cmfb, other blocks schematic: first sample after release from which a DC record stays within 0.05 LSB"; \
 	  for corner in $(CORNERS); do \
 	    folder=$$(dirname $$(find build/settlepoint/$$corner -name held.txt | head -1) 2>/dev/null); \
 	    echo "$$corner $$(python3 -m dipsha.post settlepoint $$folder 2>&1 | tr '\n' ' ')"; \
@@ -96,7 +130,7 @@ settlepoint: netlist
 CROSSINGS_CONFIG := bench/crossings/dipsha_crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv ff_cold_rc_high ss_hot_rc_low
 CROSSING_BENCHES := sine settle loop startup match
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings runs
 	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done; \
 	  echo "sine ff_cold ain=0.75"; echo "settle ff_cold asq=0.75"; } | \
@@ -104,7 +138,7 @@ crossings: netlist
 	    echo "crossings: $$bench at $$corner $$at"; \
 	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 $${at:+--at $$at} -j 1 \
 	      --out build/crossings/$$run > build/crossings/$$run.log 2>&1 || true'
-	@{ echo "# make crossings $(STAMP), schematic: every bench once at each crossing, failures too"; \
+	@{ echo "# make crossings $(STAMP), extracted dipsha_amp and dipsha_cmfb, other blocks schematic: every bench once at each crossing, failures too"; \
 	  for log in build/crossings/*.log; do \
 	    echo "## $$(basename $$log .log)"; \
 	    grep -E "^[a-z]+ [a-z_]+( [a-z]+=[^:]*)?: |^row |not measured|gave no value|rror" $$log || echo "no figures, see $$log"; \
@@ -117,8 +151,9 @@ pytest:
 # what CI runs
 test: pytest netlist signoff
 
-signoff: netlist
-	signoff run $(CONFIG)
+# both configurations, the core first; each runs even when the other fails
+signoff: netlist layout
+	@status=0; for config in $(CORE_CONFIG) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -31,7 +31,6 @@ cw_voutn voutn vss 40f
 cw_vinp vinp vss 30f
 cw_vinn vinn vss 30f
 cw_vsum vsum vss 30f
-cw_cmc cmc vss 5f
 cw_vbp vbp vss 20f
 cw_vbpc vbpc vss 20f
 cw_vbnc vbnc vss 20f
