@@ -31,7 +31,7 @@ build/%.spice: xschem/%.sch
 	@! grep -q '^\*\*\.subckt' $@ || grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: top subckt is not $*"; exit 1; }
 
 # draw the core cells in Magic and print their areas
-layout: build/layout/magic.log
+layout: build/layout/magic.log build/layout/extract.log
 	@grep '^layout:' $<
 
 build/layout/magic.log: layout/dipsha_core.tcl
@@ -42,6 +42,16 @@ build/layout/magic.log: layout/dipsha_core.tcl
 	@test -s build/layout/dipsha_amp.gds && test -s build/layout/dipsha_cmfb.gds || \
 	  { echo "layout: Magic wrote no GDS, see build/layout/magic.tmp"; exit 1; }
 	@mv build/layout/magic.tmp $@
+
+# merged extraction of the drawn cells for the whole-circuit benches
+build/layout/extract.log: layout/extract.tcl layout/fingers.py build/layout/magic.log
+	@echo "layout: extracting dipsha_amp and dipsha_cmfb with merged fingers"
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/extract.tmp 2>&1
+	@grep '^extract:' build/layout/extract.tmp
+	@for cell in dipsha_amp dipsha_cmfb; do \
+	  python3 layout/fingers.py build/layout/$${cell}_flat.spice build/layout/$$cell.merged.spice $$cell || exit 1; \
+	done
+	@mv build/layout/extract.tmp $@
 
 # picture of the drawn core for the documentation
 picture: layout
