@@ -28,8 +28,9 @@ def merge(text, cell):
 
     Fingers are grouped by model, gate, bulk, W, L and the pair of drain and source nets. Each
     finger is turned to the first finger's drain and source, so that its junction areas and
-    perimeters add to the right terminal; the instance carries their totals divided by m, as
-    ngspice multiplies them back.
+    perimeters add to the right terminal. The instance carries the total width with nf fingers,
+    as the schematic does, never m: copies made by m share one mismatch draw, which would give a
+    pair device the offset of a single finger.
     """
     header, others, groups, order = None, [], {}, []
     for line in logical_lines(text):
@@ -87,8 +88,8 @@ def merge(text, cell):
         group = groups[key]
         m = group["m"]
         out.append(f"X{number} {group['drain']} {gate} {group['source']} {bulk} {model} "
-                   f"ad={group['ad'] / m:.6g} pd={group['pd'] / m:.6g} as={group['as'] / m:.6g} "
-                   f"ps={group['ps'] / m:.6g} w={width} l={length} m={m}")
+                   f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g} "
+                   f"w={m * float(width):.6g} l={length} nf={m}")
     out += [line for line in others if not line.startswith("*") and line.strip().lower() != ".ends"]
     out.append(".ends")
     return "\n".join(out) + "\n"

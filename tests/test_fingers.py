@@ -29,11 +29,13 @@ def test_fingers_turned_the_other_way_add_to_the_right_terminal():
     assert first[1:5] == ["a", "g", "b", "vss"]
     values = dict(item.split("=") for item in first[6:])
     # drain a: 1 from X0 and 0.5 from X1's source; source b: 2 and 3
-    assert float(values["m"]) == 2
-    assert float(values["ad"]) * 2 == pytest.approx(1.5)
-    assert float(values["as"]) * 2 == pytest.approx(5)
-    assert float(values["pd"]) * 2 == pytest.approx(7)
-    assert float(values["ps"]) * 2 == pytest.approx(14)
+    assert float(values["nf"]) == 2
+    assert float(values["w"]) == pytest.approx(10)
+    assert "m" not in values
+    assert float(values["ad"]) == pytest.approx(1.5)
+    assert float(values["as"]) == pytest.approx(5)
+    assert float(values["pd"]) == pytest.approx(7)
+    assert float(values["ps"]) == pytest.approx(14)
 
 
 def test_other_length_stays_apart_and_the_rest_is_kept():
