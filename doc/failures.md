@@ -23,6 +23,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | DC gain 63 dB | Sinks and folding PMOS in triode with the first cascode bias guesses | Cascode node set to 0.27 V and folding node to vdd - 0.33 V from triode-stack replicas; gain 79 dB |
 | Output common mode 51 mV off | vbref replica widened, which raised vbref | Replica narrowed to W = 1.7 um; within 5 mV at every corner tried |
 | Unit bench AC loop open | ngspice's `sw` switch is open in AC analysis | AC-only resistors beside the switches closed at t = 0 |
+| Tail and steering switch 0.169 V at ss_cold, under 0.25 V | vsum from a pair replica on 13 kohm left the tail in triode with the common mode settled | Replica resistor 16 kohm: 0.249 V; then 17.9 kohm: 0.271 V at ss_cold (loop, schematic) |
 | Unit bench outputs at 1.6 V with cmc held through 1 Tohm | CMFB switch leakage beat the 1 Tohm | cmc gets its switched-capacitor steady state at DC through a 1 GH inductor in that unit bench |
 
 ## Clock generator
@@ -48,6 +49,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Warped-time stimulus stopped ngspice with "PWL(expr, points...) only literal points are supported" | A B source's `pwl` takes numbers only, and its points named parameters | Each point that is an expression is put in braces, so the parameter parser turns it into a number first |
 | The same stimulus then failed ngspice's parse-tree check | `pwl` was given an expression of `v(tw)` as its argument | One B-source node for the phase of each periodic table, and `pwl` of that node |
 | Trim step moved by 0.3 ps between runs at 20 ps and 50 ps, and read 0.37 ps lower than the cubic crossing on the same run | `meas ... when` rounds the instant to 7 digits (0.1 ps at 560 ns) and draws a straight line between points | The deck writes S2's gate, and Python finds each crossing with a cubic through the two points on each side; the steps at 20 ps and 50 ps then agree within 0.08 ps |
+| Settling error 1.89 mV at ss_cold | The next-stage banks' 20 um NMOS bottom-plate switches passing vdd/2 left a 1.9 ns time constant | Transmission gates of 80 um NMOS and 80 um PMOS, as strong as the top switches: 0.445 mV (settle at ss_cold, schematic) |
+| Channel gain difference up to 0.312 % in the mismatch runs | The banks' residue differed between the channels under mismatch | The same stronger bottom switches: 0.0156 % worst of four runs at ss_cold |
+| Loop run voided at ss_hot when no crossing was found | A `meas` that fails and that other lines use voids the run under signoff | The crossing is found on the vectors and a missing one prints a margin of -1000 deg |
 | Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench keeps a 20 ps step |
 
 ## Whole circuit
@@ -69,3 +73,5 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | LVS: fn and fp merged, folding PMOS seen as one device | The fn riser started on the fp track of the upper quad row | The fn riser starts on the fn track |
 | Local-interconnect width errors at the corners of the quad's substrate ring | The li of each side stopped short of the strip end, leaving a notch where two sides meet | The li of a tap strip runs past both ends of its contacts |
 | Contact spacing errors where a p-tap column met the substrate rail | The column's contacts overlapped the rail's | The column starts above the rail and joins it on met1 |
+| Extracted core cost 1.7 times the schematic's CPU time in every whole-circuit bench (settle at tt 520 s against 304 s) | The extraction kept each finger as a device of its own: 178 transistors in the amplifier against 21 | A flat extraction whose fingers `layout/fingers.py` merges into one instance a device, with every capacitance kept: 336 s and the same 0.0816 mV at tt |
+| Channel offset difference up to 5.0 mV in four mismatch runs with the first merged extraction | Magic's own merge wrote each device as one finger with m, and copies made by m share one mismatch draw, so each pair device had the offset of a 5.75 um2 finger | Merged devices carry the total width with nf: 2.40 mV worst of the same four runs, against 2.49 mV on the schematic |
