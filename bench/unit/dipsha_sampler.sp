@@ -6,69 +6,107 @@ dipsha_sampler unit testbench
 .temp 27
 .param vdd=1.8 amp=0.3
 
-* wrap the xschem netlist, whose subckt lines come out commented
+* wrap the xschem netlists, whose subckt lines come out commented
 .subckt dipsha_sampler inp inn outp outn sump sumn vsum s s_b se se_b h h_b vdd vss
 .include ../../build/dipsha_sampler.spice
 .ends dipsha_sampler
+.subckt dipsha_clkgen ck rst_n trim_x trim_y sx sx_b sxe sxe_b hx hx_b ex ex_b sy sy_b sye sye_b hy hy_b ey ey_b
++ c1 c1_b c2 c2_b chy vdd vss
+.include ../../build/dipsha_clkgen.spice
+.ends dipsha_clkgen
 
-.param vcm={vdd/2} tper=16.6667n tcyc={2*tper} t0={tper+1n} fin={7/(8*tcyc)}
-.param wave=1 dlevp=0 dlevn=0 del=0 kamp=1 rout=1.6meg hforce=0
+.param vcm={vdd/2} tck={1/60meg} fin={31/(64*tck)} ts0={1.5*tck + 50p} first=4 count=32
+.param dlevp=0 dlevn=0 del=0
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsum vsum 0 0.95
 
-* clocks: se falls at t0 + k*tcyc, s 0.25 ns later, h 0.25 ns after s
-vse se 0 pulse(0 {vdd} {t0-tper+0.35n} 0.1n 0.1n {tper-0.5n} {tcyc})
-vseb se_b 0 pulse({vdd} 0 {t0-tper+0.35n} 0.1n 0.1n {tper-0.5n} {tcyc})
-vs s 0 pulse(0 {vdd} {t0-tper+0.35n} 0.1n 0.1n {tper-0.25n} {tcyc})
-vsb s_b 0 pulse({vdd} 0 {t0-tper+0.35n} 0.1n 0.1n {tper-0.25n} {tcyc})
-vhp hp 0 pulse(0 {vdd} {t0+0.45n} 0.1n 0.1n {tper-0.5n} {tcyc})
-vhs hs 0 pwl(0 0 0.5n 0 0.6n {vdd})
-bh h 0 v={max(v(hp), hforce*v(hs))}
-bhb h_b 0 v={vdd} - v(h)
+* Switch resistance: xr has its phases from ideal sources, with S1, S2 and S3 closed together,
+* and its outputs forced, so that 20 mV pushes a current along inp, ap, outp.
+vrs rs 0 pwl(0 0 0.1n {vdd})
+vrsb rs_b 0 pwl(0 {vdd} 0.1n 0)
+vrh rh 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vrhb rh_b 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+vrip rsrcp 0 {vcm + dlevp + del}
+vrin rsrcn 0 {vcm + dlevn + del}
+rrip rsrcp rinp 50
+rrin rsrcn rinn 50
+vrop routp 0 {vcm + dlevp - del}
+vron routn 0 {vcm + dlevn - del}
+xr rinp rinn routp routn rsump rsumn vsum rs rs_b rs rs_b rh rh_b vdd vss dipsha_sampler
 
-* input through 50 ohm a side
-bsp srcp 0 v={vcm + dlevp + del + wave*amp*sin(2*pi*fin*time)}
-bsn srcn 0 v={vcm + dlevn + del - wave*amp*sin(2*pi*fin*time)}
+* Record: x1 has its phases from the clock generator, ck through 50 ohm with 100 ps edges and
+* reset released a quarter period before the first sampling edge, as in the whole-circuit benches.
+vck ckg 0 pulse(0 {vdd} 0 100p 100p {tck/2 - 100p} {tck})
+rck ckg ck 50
+vrst rst_n 0 pwl(0 0 {ts0 - tck/4} 0 {ts0 - tck/4 + 100p} {vdd})
+xclk ck rst_n 0 0 sx sx_b sxe sxe_b hx hx_b ex ex_b sy sy_b sye sye_b hy hy_b ey ey_b
++ c1 c1_b c2 c2_b chy vdd vss dipsha_clkgen
+
+* other loads of the clock generator: channel Y's sampler, steering, CMFB
+csy sy 0 40f
+csyb sy_b 0 40f
+csye sye 0 40f
+csyeb sye_b 0 40f
+chy hy 0 40f
+chyb hy_b 0 40f
+cex ex 0 30f
+cexb ex_b 0 30f
+cey ey 0 30f
+ceyb ey_b 0 30f
+cc1 c1 0 20f
+cc1b c1_b 0 20f
+cc2 c2 0 20f
+cc2b c2_b 0 20f
+cchy chy 0 20f
+
+* phase wires of channel X
+cwsx sx 0 20f
+cwsxb sx_b 0 20f
+cwsxe sxe 0 20f
+cwsxeb sxe_b 0 20f
+cwhx hx 0 20f
+cwhxb hx_b 0 20f
+
+* input, 1.2 Vpp differential at 29.0625 MHz through 50 ohm a side
+bsp srcp 0 v={vcm + amp*sin(2*pi*fin*time)}
+bsn srcn 0 v={vcm - amp*sin(2*pi*fin*time)}
 rsp srcp inp 50
 rsn srcn inn 50
+cwinp inp 0 30f
+cwinn inn 0 30f
 
-* amplifier in hold: gain 1e4, 500 MHz unity gain into 2 pF a side, raising sump lowers outp
-bop eop 0 v={vcm + dlevp - del + kamp*5e3*(v(sumn)-v(sump))*v(h)/vdd}
-bon eon 0 v={vcm + dlevn - del - kamp*5e3*(v(sumn)-v(sump))*v(h)/vdd}
-rop eop outp {rout}
-ron eon outn {rout}
+* Amplifier stand-in, closed on channel X while hx is high: gain 1e4, 500 MHz unity gain into
+* 2 pF a side, with the input pair's gate on the summing nodes.
+bop eop 0 v={vcm + 5e3*(v(sumn)-v(sump))*v(hx)/vdd}
+bon eon 0 v={vcm - 5e3*(v(sumn)-v(sump))*v(hx)/vdd}
+rop eop outp 1.6meg
+ron eon outn 1.6meg
 cop outp 0 2p
 con outn 0 2p
+cgp sump 0 0.26p
+cgn sumn 0 0.26p
 
-x1 inp inn outp outn sump sumn vsum s s_b se se_b h h_b vdd vss dipsha_sampler
+* x1 has a supply of its own, so that its current is read alone
+vdds vdds 0 {vdd}
+x1 inp inn outp outn sump sumn vsum sx sx_b sxe sxe_b hx hx_b vdds vss dipsha_sampler
 
 .control
 set num_threads=1
+save rinp rinn routp routn rsrcp rsrcn xr.ap xr.an srcp srcn ck vdds#branch
 
-* name the bootstrap nets of S1p S1n S2p S2n S3p S3n
-set gl = ( x1.s1gp x1.s1gn x1.s2gp x1.s2gn x1.s3gp x1.s3gn )
-set tl = ( x1.s1tp x1.s1tn x1.s2tp x1.s2tn x1.s3tp x1.s3tn )
-set bl = ( x1.s1bp x1.s1bn x1.s2bp x1.s2bn x1.s3bp x1.s3bn )
-set kl = ( x1.s1kp x1.s1kn x1.s2kp x1.s2kn x1.s3kp x1.s3kn )
-set cl = ( x1.s1cp x1.s1cn x1.s2cp x1.s2cn x1.s3cp x1.s3cn )
-set rl = ( x1.s1rp x1.s1rn x1.s2rp x1.s2rn x1.s3rp x1.s3rn )
-set dl = ( inp inn sump sumn x1.ap x1.an )
-set sl = ( x1.ap x1.an vsum vsum outp outn )
-set fl = ( inp inn vsum vsum outp outn )
-set onl = ( s s se se h h )
-set offl = ( s_b s_b se_b se_b h_b h_b )
-set nl = ( s1p s1n s2p s2n s3p s3n )
-save inp inn outp outn sump sumn srcp srcn vsum s s_b se se_b h h_b vdd vss vdd#branch x1.ap x1.an $gl $tl $bl $kl $cl $rl
+* save the terminals of x1
+save hx hx_b inn inp outn outp sumn sump sx sx_b sxe sxe_b
+save vdds vss vsum x1.an x1.ap x1.s1bn x1.s1bp x1.s1cn x1.s1cp x1.s1gn x1.s1gp x1.s1kn
+save x1.s1kp x1.s1rn x1.s1rp x1.s1tn x1.s1tp x1.s2bn x1.s2bp x1.s2cn x1.s2cp x1.s2gn x1.s2gp x1.s2kn
+save x1.s2kp x1.s2rn x1.s2rp x1.s2tn x1.s2tp x1.s3bn x1.s3bp x1.s3cn x1.s3cp x1.s3gn x1.s3gp x1.s3kn
+save x1.s3kp x1.s3rn x1.s3rp x1.s3tn x1.s3tp
 
-* close S1 and S3 together and push 20 mV each way along inp, a, outp
-alterparam wave=0
+
+* resistance runs: 20 mV pushed each way, with xr's ends at vcm - 0.3 V, vcm + 0.3 V and vcm
 alterparam del=0.02
-alterparam kamp=0
-alterparam rout=1
-alterparam hforce=1
 foreach run 1 2
   if $run = 1
     echo on-resistance at vcm - 0.3 V (p side) and vcm + 0.3 V (n side)
@@ -81,22 +119,22 @@ foreach run 1 2
   end
   reset
   tran 20p 10n
-  let wip = v(srcp) - v(inp)
-  let wp1 = v(inp) - v(x1.ap)
-  let wp3 = v(x1.ap) - v(outp)
-  let win = v(srcn) - v(inn)
-  let wn1 = v(inn) - v(x1.an)
-  let wn3 = v(x1.an) - v(outn)
-  meas tran ip find wip at=9.9n
+  let wp1 = v(rinp) - v(xr.ap)
+  let wp3 = v(xr.ap) - v(routp)
+  let wn1 = v(rinn) - v(xr.an)
+  let wn3 = v(xr.an) - v(routn)
+  let ip = v(rsrcp) - v(rinp)
+  let in = v(rsrcn) - v(rinn)
+  meas tran ipm find ip at=9.9n
+  meas tran inm find in at=9.9n
   meas tran dp1 find wp1 at=9.9n
   meas tran dp3 find wp3 at=9.9n
-  meas tran in find win at=9.9n
   meas tran dn1 find wn1 at=9.9n
   meas tran dn3 find wn3 at=9.9n
-  let r1p = 50*dp1/ip
-  let r3p = 50*dp3/ip
-  let r1n = 50*dn1/in
-  let r3n = 50*dn3/in
+  let r1p = 50*dp1/ipm
+  let r3p = 50*dp3/ipm
+  let r1n = 50*dn1/inm
+  let r3n = 50*dn3/inm
   if $run = 1
     echo ron_s1_lo_ohm = $&r1p
     echo ron_s1_hi_ohm = $&r1n
@@ -107,114 +145,86 @@ foreach run 1 2
     echo ron_s3_mid_ohm = $&r3p
   end
 end
-
-* sample a 26.25 MHz sine, 8 coherent samples at 30 MS/s
-echo sampling a sine over 8 cycles
-alterparam wave=1
+alterparam del=0
 alterparam dlevp=0
 alterparam dlevn=0
-alterparam del=0
-alterparam kamp=1
-alterparam rout=1.6meg
-alterparam hforce=0
 reset
-tran 20p 268.5n
-let vdd = v(vdd)[0]
-let half = vdd/2
-let vs2 = v(vsum)[0] + 0.7
-let vout = v(outp) - v(outn)
-let amp = vecmax(v(srcp) - v(srcn))/2
 
-* read the held output 0.1 ns before h falls
-let xs = vector(8)
-let k = 1
-repeat 8
-  meas tran th when v(h)=$&half fall=$&k
-  let tx = th - 0.1e-9
+* record: channel X's held values of a coherent sine, 31 cycles in 32 samples
+echo sampling a 29.0625 MHz sine, 32 samples of channel X
+let tck = 1/60e6
+let tstop = 1.5*tck + 50e-12 + 73*tck + 1e-9
+tran 50p $&tstop
+let tck = 1/60e6
+let ts0 = 1.5*tck + 50e-12
+let first = 4
+let vout = v(outp) - v(outn)
+let ain = vecmax(v(srcp) - v(srcn))/2
+
+* read each held value 100 ps before the ck fall that ends its hold
+let xs = vector(32)
+let k = 0
+repeat 32
+  let tx = ts0 + (2*(first + k) + 1)*tck - 100e-12
   meas tran xo find vout at=$&tx
-  let xs[k-1] = xo
+  let xs[k] = xo
   let k = k + 1
 end
 
-* take the DFT of the held record
-let n = vector(8)
-let c1 = mean(xs*cos(2*pi*n/8))
-let q1 = mean(xs*sin(2*pi*n/8))
-let c2 = mean(xs*cos(4*pi*n/8))
-let q2 = mean(xs*sin(4*pi*n/8))
-let c3 = mean(xs*cos(6*pi*n/8))
-let q3 = mean(xs*sin(6*pi*n/8))
-let c4 = mean(xs*cos(pi*n))
-let p1 = 2*(c1^2 + q1^2)
-let ph = 2*(c2^2 + q2^2) + 2*(c3^2 + q3^2) + c4^2
-let gain_error_pct = 100*(sqrt(2*p1)/(2*amp) - 1)
+* take the power of each bin; the fundamental falls in bin 1 and harmonic m in bin m
+let n = vector(32)
+let pw = vector(17)*0
+let m = 1
+repeat 16
+  let pw[m] = mean(xs*cos(2*pi*m*n/32))^2 + mean(xs*sin(2*pi*m*n/32))^2
+  let m = m + 1
+end
+let pw[16] = pw[16]/4
+let p1 = pw[1]
+let hd2_dbc = 10*log10(pw[2]/p1)
+let hd3_dbc = 10*log10(pw[3]/p1)
+let thd_dbc = 10*log10((17*mean(pw) - p1)/p1)
+let gain_error_pct = 100*(2*sqrt(p1)/(2*ain) - 1)
 let offset_mv = 1000*mean(xs)
-let thd_db = 10*log10(ph/p1)
-let sndr_db = 10*log10(p1/ph)
+echo hd2_dbc = $&hd2_dbc
+echo hd3_dbc = $&hd3_dbc
+echo thd_dbc = $&thd_dbc
 echo gain_error_pct = $&gain_error_pct
 echo offset_mv = $&offset_mv
-echo thd_db = $&thd_db
-echo sndr_db = $&sndr_db
 
-* time the sampling edge, se falling to the S2 gate at vsum + 0.7 V
-meas tran tdp trig v(se) val=$&half fall=3 targ v(x1.s2gp) val=$&vs2 fall=3
-meas tran tdn trig v(se) val=$&half fall=3 targ v(x1.s2gn) val=$&vs2 fall=3
-let delay_ps = 1e12*tdp
-let skew_pn_ps = 1e12*(tdp - tdn)
-echo delay_se_s2g_ps = $&delay_ps
-echo skew_pn_ps = $&skew_pn_ps
+* average the sampler's supply current over the record
+let tsa = ts0 + 2*first*tck
+let tsb = ts0 + 2*(first + 32)*tck
+meas tran idd avg vdds#branch from=$&tsa to=$&tsb
+let supply_ua = -1e6*idd
+echo supply_ua = $&supply_ua
 
-* average the supply current over seven whole cycles
-meas tran tsa when v(se)=$&half fall=1
-meas tran tsb when v(se)=$&half fall=8
-meas tran idd avg vdd#branch from=$&tsa to=$&tsb
-let idd_ua = -1e6*idd
-let power_uw = idd_ua*vdd
-echo idd_mean_ua = $&idd_ua
-echo power_uw = $&power_uw
-
-* list every transistor as switch, role, drain, gate, source
-echo checking terminal voltages
+* device terminals of x1, as name drain gate source
 set dev = ( )
-foreach i 1 2 3 4 5 6
-  set x = $nl[$i]
-  set g = $gl[$i]
-  set t = $tl[$i]
-  set b = $bl[$i]
-  set k = $kl[$i]
-  set c = $cl[$i]
-  set r = $rl[$i]
-  set on = $onl[$i]
-  set off = $offl[$i]
-  set dev = ( $dev $x switch $dl[$i] $g $sl[$i] $x in $b $g $fl[$i] $x rst $b $off vss )
-  set dev = ( $dev $x hold $b $r vss $x invp $r $c vdd $x invn $r $c vss )
-  set dev = ( $dev $x chg $t $g vdd $x top $g $k $t $x start $k $on $b )
-  set dev = ( $dev $x up vdd $off $k $x cas $g vdd $c $x pd $c $off vss )
-  if $i > 2
-    if $i < 5
-      set dev = ( $dev $x dum $c $on $c )
-    end
-  end
-  if $i < 3
-    set dev = ( $dev $x key $k $g $b )
-  end
-  if $i > 4
-    set dev = ( $dev $x key $k $g $b )
-  end
-end
+set dev = ( $dev s1p inp x1.s1gp x1.ap s1p_in x1.s1bp x1.s1gp inp s1p_rst x1.s1bp sx_b vss s1p_hold x1.s1bp x1.s1rp vss s1p_invp x1.s1rp x1.s1cp vdds s1p_invn x1.s1rp x1.s1cp vss )
+set dev = ( $dev s1p_chg x1.s1tp x1.s1gp vdds s1p_top x1.s1gp x1.s1kp x1.s1tp s1p_key x1.s1kp x1.s1gp x1.s1bp s1p_start x1.s1kp sx x1.s1bp s1p_up vdds sx_b x1.s1kp s1p_cas x1.s1gp vdds x1.s1cp )
+set dev = ( $dev s1p_pd x1.s1cp sx_b vss s2p sump x1.s2gp vsum s2p_in x1.s2bp x1.s2gp vsum s2p_rst x1.s2bp sxe_b vss s2p_hold x1.s2bp x1.s2rp vss s2p_invp x1.s2rp x1.s2cp vdds )
+set dev = ( $dev s2p_invn x1.s2rp x1.s2cp vss s2p_chg x1.s2tp x1.s2gp vdds s2p_top x1.s2gp x1.s2kp x1.s2tp s2p_start x1.s2kp sxe x1.s2bp s2p_up vdds sxe_b x1.s2kp s2p_cas x1.s2gp vdds x1.s2cp )
+set dev = ( $dev s2p_pd x1.s2cp sxe_b vss s2p_dum x1.s2cp sxe x1.s2cp s3p x1.ap x1.s3gp outp s3p_in x1.s3bp x1.s3gp outp s3p_rst x1.s3bp hx_b vss s3p_hold x1.s3bp x1.s3rp vss )
+set dev = ( $dev s3p_invp x1.s3rp x1.s3cp vdds s3p_invn x1.s3rp x1.s3cp vss s3p_chg x1.s3tp x1.s3gp vdds s3p_top x1.s3gp x1.s3kp x1.s3tp s3p_key x1.s3kp x1.s3gp x1.s3bp s3p_start x1.s3kp hx x1.s3bp )
+set dev = ( $dev s3p_up vdds hx_b x1.s3kp s3p_cas x1.s3gp vdds x1.s3cp s3p_pd x1.s3cp hx_b vss s1n inn x1.s1gn x1.an s1n_in x1.s1bn x1.s1gn inn s1n_rst x1.s1bn sx_b vss )
+set dev = ( $dev s1n_hold x1.s1bn x1.s1rn vss s1n_invp x1.s1rn x1.s1cn vdds s1n_invn x1.s1rn x1.s1cn vss s1n_chg x1.s1tn x1.s1gn vdds s1n_top x1.s1gn x1.s1kn x1.s1tn s1n_key x1.s1kn x1.s1gn x1.s1bn )
+set dev = ( $dev s1n_start x1.s1kn sx x1.s1bn s1n_up vdds sx_b x1.s1kn s1n_cas x1.s1gn vdds x1.s1cn s1n_pd x1.s1cn sx_b vss s2n sumn x1.s2gn vsum s2n_in x1.s2bn x1.s2gn vsum )
+set dev = ( $dev s2n_rst x1.s2bn sxe_b vss s2n_hold x1.s2bn x1.s2rn vss s2n_invp x1.s2rn x1.s2cn vdds s2n_invn x1.s2rn x1.s2cn vss s2n_chg x1.s2tn x1.s2gn vdds s2n_top x1.s2gn x1.s2kn x1.s2tn )
+set dev = ( $dev s2n_start x1.s2kn sxe x1.s2bn s2n_up vdds sxe_b x1.s2kn s2n_cas x1.s2gn vdds x1.s2cn s2n_pd x1.s2cn sxe_b vss s2n_dum x1.s2cn sxe x1.s2cn s3n x1.an x1.s3gn outn )
+set dev = ( $dev s3n_in x1.s3bn x1.s3gn outn s3n_rst x1.s3bn hx_b vss s3n_hold x1.s3bn x1.s3rn vss s3n_invp x1.s3rn x1.s3cn vdds s3n_invn x1.s3rn x1.s3cn vss s3n_chg x1.s3tn x1.s3gn vdds )
+set dev = ( $dev s3n_top x1.s3gn x1.s3kn x1.s3tn s3n_key x1.s3kn x1.s3gn x1.s3bn s3n_start x1.s3kn hx x1.s3bn s3n_up vdds hx_b x1.s3kn s3n_cas x1.s3gn vdds x1.s3cn s3n_pd x1.s3cn hx_b vss )
 
-* find the largest Vgs, Vgd or Vds
+* find the largest Vgs, Vgd or Vds of x1 over the whole run
 let vstress = 0
 let j = 0
 set worst = none
 while j < $#dev
-  let jx = j + 1
-  let jm = j + 2
-  let jd = j + 3
-  let jg = j + 4
-  let js = j + 5
-  set nx = $dev[$&jx]
-  set nm = $dev[$&jm]
+  let jn = j + 1
+  let jd = j + 2
+  let jg = j + 3
+  let js = j + 4
+  set nn = $dev[$&jn]
   set nd = $dev[$&jd]
   set ng = $dev[$&jg]
   set ns = $dev[$&js]
@@ -223,9 +233,9 @@ while j < $#dev
   let w = max(w, vecmax(abs(v($nd) - v($ns))))
   if w > vstress
     let vstress = w
-    set worst = "$nx $nm d=$nd g=$ng s=$ns"
+    set worst = "$nn d=$nd g=$ng s=$ns"
   end
-  let j = j + 5
+  let j = j + 4
 end
 echo vstress_v = $&vstress
 echo vstress_device = $worst
