@@ -2,9 +2,10 @@ dipsha_sampler unit testbench
 
 * Corner is tt 1.8 V 27 C. For ss_cold use ss, vdd=1.62 and .temp -40.
 * For the stress case use ff, vdd=1.98, .temp -40 and amp=0.375 (1.5 Vpp differential).
+* ocm=1.5 puts the held outputs near the rail, as in the first hold after a reset.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param vdd=1.8 amp=0.3
+.param vdd=1.8 amp=0.3 ocm={vdd/2}
 
 * wrap the xschem netlists, whose subckt lines come out commented
 .subckt dipsha_sampler inp inn outp outn sump sumn vsum s s_b se se_b h h_b vdd vss
@@ -80,10 +81,13 @@ cwinn inn 0 30f
 
 * Amplifier stand-in, closed on channel X while hx is high: gain 1e4, 500 MHz unity gain into
 * 2 pF a side, with the input pair's gate on the summing nodes.
-bop eop 0 v={vcm + 5e3*(v(sumn)-v(sump))*v(hx)/vdd}
-bon eon 0 v={vcm - 5e3*(v(sumn)-v(sump))*v(hx)/vdd}
+bop eop 0 v={ocm + 5e3*(v(sumn)-v(sump))*v(hx)/vdd}
+bon eon 0 v={ocm - 5e3*(v(sumn)-v(sump))*v(hx)/vdd}
 rop eop outp 1.6meg
 ron eon outn 1.6meg
+* While channel X tracks, the outputs hold channel Y's last sample, about the input a period back.
+byp outp 0 i={(1 - v(hx)/vdd)*10m*(v(outp) - vcm + amp*sin(2*pi*fin*(time - tck)))}
+byn outn 0 i={(1 - v(hx)/vdd)*10m*(v(outn) - vcm - amp*sin(2*pi*fin*(time - tck)))}
 cop outp 0 2p
 con outn 0 2p
 cgp sump 0 0.26p
@@ -101,8 +105,8 @@ save rinp rinn routp routn rsrcp rsrcn xr.ap xr.an srcp srcn ck vdds#branch
 save hx hx_b inn inp outn outp sumn sump sx sx_b sxe sxe_b
 save vdds vss vsum x1.an x1.ap x1.s1bn x1.s1bp x1.s1cn x1.s1cp x1.s1gn x1.s1gp x1.s1kn
 save x1.s1kp x1.s1rn x1.s1rp x1.s1tn x1.s1tp x1.s2bn x1.s2bp x1.s2cn x1.s2cp x1.s2gn x1.s2gp x1.s2kn
-save x1.s2kp x1.s2rn x1.s2rp x1.s2tn x1.s2tp x1.s3bn x1.s3bp x1.s3cn x1.s3cp x1.s3gn x1.s3gp x1.s3kn
-save x1.s3kp x1.s3rn x1.s3rp x1.s3tn x1.s3tp
+save x1.s2kp x1.s2rn x1.s2rp x1.s2tn x1.s2tp x1.s3bn x1.s3bp x1.s3cn x1.s3cp x1.s3d x1.s3d_b x1.s3gn
+save x1.s3gp x1.s3kn x1.s3kp x1.s3mn x1.s3mp x1.s3rn x1.s3rp x1.s3tn x1.s3tp
 
 
 * resistance runs: 20 mV pushed each way, with xr's ends at vcm - 0.3 V, vcm + 0.3 V and vcm
@@ -199,45 +203,62 @@ meas tran idd avg vdds#branch from=$&tsa to=$&tsb
 let supply_ua = -1e6*idd
 echo supply_ua = $&supply_ua
 
-* device terminals of x1, as name drain gate source
+* device terminals of x1, as name drain gate source and whether one is a bootstrapped node
 set dev = ( )
-set dev = ( $dev s1p inp x1.s1gp x1.ap s1p_in x1.s1bp x1.s1gp inp s1p_rst x1.s1bp sx_b vss s1p_hold x1.s1bp x1.s1rp vss s1p_invp x1.s1rp x1.s1cp vdds s1p_invn x1.s1rp x1.s1cp vss )
-set dev = ( $dev s1p_chg x1.s1tp x1.s1gp vdds s1p_top x1.s1gp x1.s1kp x1.s1tp s1p_key x1.s1kp x1.s1gp x1.s1bp s1p_start x1.s1kp sx x1.s1bp s1p_up vdds sx_b x1.s1kp s1p_cas x1.s1gp vdds x1.s1cp )
-set dev = ( $dev s1p_pd x1.s1cp sx_b vss s2p sump x1.s2gp vsum s2p_in x1.s2bp x1.s2gp vsum s2p_rst x1.s2bp sxe_b vss s2p_hold x1.s2bp x1.s2rp vss s2p_invp x1.s2rp x1.s2cp vdds )
-set dev = ( $dev s2p_invn x1.s2rp x1.s2cp vss s2p_chg x1.s2tp x1.s2gp vdds s2p_top x1.s2gp x1.s2kp x1.s2tp s2p_start x1.s2kp sxe x1.s2bp s2p_up vdds sxe_b x1.s2kp s2p_cas x1.s2gp vdds x1.s2cp )
-set dev = ( $dev s2p_pd x1.s2cp sxe_b vss s2p_dum x1.s2cp sxe x1.s2cp s3p x1.ap x1.s3gp outp s3p_in x1.s3bp x1.s3gp outp s3p_rst x1.s3bp hx_b vss s3p_hold x1.s3bp x1.s3rp vss )
-set dev = ( $dev s3p_invp x1.s3rp x1.s3cp vdds s3p_invn x1.s3rp x1.s3cp vss s3p_chg x1.s3tp x1.s3gp vdds s3p_top x1.s3gp x1.s3kp x1.s3tp s3p_key x1.s3kp x1.s3gp x1.s3bp s3p_start x1.s3kp hx x1.s3bp )
-set dev = ( $dev s3p_up vdds hx_b x1.s3kp s3p_cas x1.s3gp vdds x1.s3cp s3p_pd x1.s3cp hx_b vss s1n inn x1.s1gn x1.an s1n_in x1.s1bn x1.s1gn inn s1n_rst x1.s1bn sx_b vss )
-set dev = ( $dev s1n_hold x1.s1bn x1.s1rn vss s1n_invp x1.s1rn x1.s1cn vdds s1n_invn x1.s1rn x1.s1cn vss s1n_chg x1.s1tn x1.s1gn vdds s1n_top x1.s1gn x1.s1kn x1.s1tn s1n_key x1.s1kn x1.s1gn x1.s1bn )
-set dev = ( $dev s1n_start x1.s1kn sx x1.s1bn s1n_up vdds sx_b x1.s1kn s1n_cas x1.s1gn vdds x1.s1cn s1n_pd x1.s1cn sx_b vss s2n sumn x1.s2gn vsum s2n_in x1.s2bn x1.s2gn vsum )
-set dev = ( $dev s2n_rst x1.s2bn sxe_b vss s2n_hold x1.s2bn x1.s2rn vss s2n_invp x1.s2rn x1.s2cn vdds s2n_invn x1.s2rn x1.s2cn vss s2n_chg x1.s2tn x1.s2gn vdds s2n_top x1.s2gn x1.s2kn x1.s2tn )
-set dev = ( $dev s2n_start x1.s2kn sxe x1.s2bn s2n_up vdds sxe_b x1.s2kn s2n_cas x1.s2gn vdds x1.s2cn s2n_pd x1.s2cn sxe_b vss s2n_dum x1.s2cn sxe x1.s2cn s3n x1.an x1.s3gn outn )
-set dev = ( $dev s3n_in x1.s3bn x1.s3gn outn s3n_rst x1.s3bn hx_b vss s3n_hold x1.s3bn x1.s3rn vss s3n_invp x1.s3rn x1.s3cn vdds s3n_invn x1.s3rn x1.s3cn vss s3n_chg x1.s3tn x1.s3gn vdds )
-set dev = ( $dev s3n_top x1.s3gn x1.s3kn x1.s3tn s3n_key x1.s3kn x1.s3gn x1.s3bn s3n_start x1.s3kn hx x1.s3bn s3n_up vdds hx_b x1.s3kn s3n_cas x1.s3gn vdds x1.s3cn s3n_pd x1.s3cn hx_b vss )
+set dev = ( $dev s1p_up vdds sx_b x1.s1kp other s1p_start x1.s1kp sx x1.s1bp boot s1p_key x1.s1kp x1.s1gp x1.s1bp boot s1p_chg x1.s1tp x1.s1gp vdds boot s1p_top x1.s1gp x1.s1kp x1.s1tp boot )
+set dev = ( $dev s1p_cas x1.s1gp vdds x1.s1cp boot s1p_pd x1.s1cp sx_b vss other s1p_rst x1.s1bp sx_b vss boot s1p_hold x1.s1bp x1.s1rp vss boot s1p_in x1.s1bp x1.s1gp inp boot )
+set dev = ( $dev s1p_invp x1.s1rp x1.s1cp vdds other s1p_invn x1.s1rp x1.s1cp vss other s2p_up vdds sxe_b x1.s2kp other s2p_start x1.s2kp sxe x1.s2bp boot s2p_chg x1.s2tp x1.s2gp vdds boot )
+set dev = ( $dev s2p_top x1.s2gp x1.s2kp x1.s2tp boot s2p_cas x1.s2gp vdds x1.s2cp boot s2p_pd x1.s2cp sxe_b vss other s2p_dum x1.s2cp sxe x1.s2cp other s2p_rst x1.s2bp sxe_b vss boot )
+set dev = ( $dev s2p_hold x1.s2bp x1.s2rp vss boot s2p_in x1.s2bp x1.s2gp vsum boot s2p_invp x1.s2rp x1.s2cp vdds other s2p_invn x1.s2rp x1.s2cp vss other s3p_up vdds hx_b x1.s3kp other )
+set dev = ( $dev s3p_start x1.s3kp hx x1.s3bp boot s3p_key x1.s3kp x1.s3gp x1.s3bp boot s3p_chg x1.s3tp x1.s3gp vdds boot s3p_top x1.s3gp x1.s3kp x1.s3tp boot s3p_cas x1.s3gp vdds x1.s3cp boot )
+set dev = ( $dev s3p_pd x1.s3cp x1.s3d x1.s3mp other s3p_pdb x1.s3mp hx_b vss other s3p_rst x1.s3bp hx_b vss boot s3p_hold x1.s3bp x1.s3rp vss boot s3p_inn x1.s3bp hx outp boot )
+set dev = ( $dev s3p_inp x1.s3bp hx_b outp boot s3p_invp x1.s3rp x1.s3cp vdds other s3p_invn x1.s3rp x1.s3cp vss other s3p_keep x1.s3cp x1.s3rp vdds other s1p inp x1.s1gp x1.ap boot )
+set dev = ( $dev s2p sump x1.s2gp vsum boot s3p x1.ap x1.s3gp outp boot s1n_up vdds sx_b x1.s1kn other s1n_start x1.s1kn sx x1.s1bn boot s1n_key x1.s1kn x1.s1gn x1.s1bn boot )
+set dev = ( $dev s1n_chg x1.s1tn x1.s1gn vdds boot s1n_top x1.s1gn x1.s1kn x1.s1tn boot s1n_cas x1.s1gn vdds x1.s1cn boot s1n_pd x1.s1cn sx_b vss other s1n_rst x1.s1bn sx_b vss boot )
+set dev = ( $dev s1n_hold x1.s1bn x1.s1rn vss boot s1n_in x1.s1bn x1.s1gn inn boot s1n_invp x1.s1rn x1.s1cn vdds other s1n_invn x1.s1rn x1.s1cn vss other s2n_up vdds sxe_b x1.s2kn other )
+set dev = ( $dev s2n_start x1.s2kn sxe x1.s2bn boot s2n_chg x1.s2tn x1.s2gn vdds boot s2n_top x1.s2gn x1.s2kn x1.s2tn boot s2n_cas x1.s2gn vdds x1.s2cn boot s2n_pd x1.s2cn sxe_b vss other )
+set dev = ( $dev s2n_dum x1.s2cn sxe x1.s2cn other s2n_rst x1.s2bn sxe_b vss boot s2n_hold x1.s2bn x1.s2rn vss boot s2n_in x1.s2bn x1.s2gn vsum boot s2n_invp x1.s2rn x1.s2cn vdds other )
+set dev = ( $dev s2n_invn x1.s2rn x1.s2cn vss other s3n_up vdds hx_b x1.s3kn other s3n_start x1.s3kn hx x1.s3bn boot s3n_key x1.s3kn x1.s3gn x1.s3bn boot s3n_chg x1.s3tn x1.s3gn vdds boot )
+set dev = ( $dev s3n_top x1.s3gn x1.s3kn x1.s3tn boot s3n_cas x1.s3gn vdds x1.s3cn boot s3n_pd x1.s3cn x1.s3d x1.s3mn other s3n_pdb x1.s3mn hx_b vss other s3n_rst x1.s3bn hx_b vss boot )
+set dev = ( $dev s3n_hold x1.s3bn x1.s3rn vss boot s3n_inn x1.s3bn hx outn boot s3n_inp x1.s3bn hx_b outn boot s3n_invp x1.s3rn x1.s3cn vdds other s3n_invn x1.s3rn x1.s3cn vss other )
+set dev = ( $dev s3n_keep x1.s3cn x1.s3rn vdds other s1n inn x1.s1gn x1.an boot s2n sumn x1.s2gn vsum boot s3n x1.an x1.s3gn outn boot s3_dlap x1.s3d_b hx_b vdds other )
+set dev = ( $dev s3_dla x1.s3d_b hx_b vss other s3_dlbp x1.s3d x1.s3d_b vdds other s3_dlb x1.s3d x1.s3d_b vss other )
 
-* find the largest Vgs, Vgd or Vds of x1 over the whole run
+* find the largest Vgs, Vgd or Vds over the whole run, on the bootstrapped nodes and anywhere
 let vstress = 0
+let vstress_all = 0
 let j = 0
 set worst = none
+set worst_all = none
 while j < $#dev
   let jn = j + 1
   let jd = j + 2
   let jg = j + 3
   let js = j + 4
+  let jb = j + 5
   set nn = $dev[$&jn]
   set nd = $dev[$&jd]
   set ng = $dev[$&jg]
   set ns = $dev[$&js]
+  set kind = $dev[$&jb]
   let w = vecmax(abs(v($ng) - v($ns)))
   let w = max(w, vecmax(abs(v($ng) - v($nd))))
   let w = max(w, vecmax(abs(v($nd) - v($ns))))
-  if w > vstress
-    let vstress = w
-    set worst = "$nn d=$nd g=$ng s=$ns"
+  if w > vstress_all
+    let vstress_all = w
+    set worst_all = "$nn d=$nd g=$ng s=$ns"
   end
-  let j = j + 4
+  if $kind eq boot
+    if w > vstress
+      let vstress = w
+      set worst = "$nn d=$nd g=$ng s=$ns"
+    end
+  end
+  let j = j + 5
 end
 echo vstress_v = $&vstress
 echo vstress_device = $worst
+echo vstress_all_v = $&vstress_all
+echo vstress_all_device = $worst_all
 .endc
 .end
