@@ -86,8 +86,8 @@ bon eon 0 v={ocm - 5e3*(v(sumn)-v(sump))*v(hx)/vdd}
 rop eop outp 1.6meg
 ron eon outn 1.6meg
 * While channel X tracks, the outputs hold channel Y's last sample, about the input a period back.
-byp outp 0 i={(1 - v(hx)/vdd)*10m*(v(outp) - vcm + amp*sin(2*pi*fin*(time - tck)))}
-byn outn 0 i={(1 - v(hx)/vdd)*10m*(v(outn) - vcm - amp*sin(2*pi*fin*(time - tck)))}
+byp outp 0 i={(1 - v(hx)/vdd)*10m*(v(outp) - ocm + amp*sin(2*pi*fin*(time - tck)))}
+byn outn 0 i={(1 - v(hx)/vdd)*10m*(v(outn) - ocm - amp*sin(2*pi*fin*(time - tck)))}
 cop outp 0 2p
 con outn 0 2p
 cgp sump 0 0.26p
@@ -107,7 +107,6 @@ save vdds vss vsum x1.an x1.ap x1.s1bn x1.s1bp x1.s1cn x1.s1cp x1.s1gn x1.s1gp x
 save x1.s1kp x1.s1rn x1.s1rp x1.s1tn x1.s1tp x1.s2bn x1.s2bp x1.s2cn x1.s2cp x1.s2gn x1.s2gp x1.s2kn
 save x1.s2kp x1.s2rn x1.s2rp x1.s2tn x1.s2tp x1.s3bn x1.s3bp x1.s3cn x1.s3cp x1.s3d x1.s3d_b x1.s3gn
 save x1.s3gp x1.s3kn x1.s3kp x1.s3mn x1.s3mp x1.s3rn x1.s3rp x1.s3tn x1.s3tp
-
 
 * resistance runs: 20 mV pushed each way, with xr's ends at vcm - 0.3 V, vcm + 0.3 V and vcm
 alterparam del=0.02
@@ -248,7 +247,8 @@ while j < $#dev
     let vstress_all = w
     set worst_all = "$nn d=$nd g=$ng s=$ns"
   end
-  if $kind eq boot
+  strcmp other $kind boot
+  if $other = 0
     if w > vstress
       let vstress = w
       set worst = "$nn d=$nd g=$ng s=$ns"

@@ -13,9 +13,10 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | S2 cascode Vgs reached 2.05 V | A larger S2 pull-down (for mismatch) pushed charge onto its cascode midpoint | Half-size dummy device driven by se |
 | S1 51 ohm and S3 164 ohm at ss_cold | Switches too narrow | S1 from 24 to 28 um, S3 from 8 to 10 um |
 | Unit bench ran with default switch settings | Several parameters given to one `alterparam` call were silently dropped | One `alterparam` per line |
-| S3's cascode saw 2.13 V at tt in the first hold after release, S1's cascode 1.78 V at ss_cold | The pull-down dropped the cascode midpoint while the gate was still at the input or output plus the boost, and with an output near the rail even the resting midpoint at vdd - Vth left more than vdd across the cascode | S1 and S3: the plate path from the input or output is a low-threshold transmission gate on the phases, so the plate drops first and the gate follows it down; the pull-down waits for two inverters of the off phase; a PMOS keeper holds the midpoint at vdd while on |
-| The key device saw 2.2 V once the plate dropped first | The 1 um top PMOS let the gate lag the falling top plate | Top PMOS 3 um and plate reset 0.6 um, so the gate keeps up with the plate |
+| S3's cascode saw 2.13 V at tt in the first hold after release, with the outputs near vdd | The pull-down dropped the cascode midpoint while the gate was still at the output plus the boost, and even the resting midpoint at vdd - Vth left more than vdd across the cascode | The plate path from the output is a low-threshold transmission gate on h and h_b, so the plate drops first and the gate follows it; the pull-down waits for two inverters of h_b; a PMOS keeper holds the midpoint at vdd while S3 is on |
+| S3's key device saw 2.2 V once the plate dropped first | The 1 um top PMOS let the gate lag the falling top plate | Top PMOS 3 um and plate reset 0.6 um, so the gate keeps up with the plate |
 | The upper pull-down device saw 2.0 V with the delayed device at the bottom of the stack | The stack midpoint was coupled 0.2 V below ground while the phase device turned off | Delayed device placed at the cascode midpoint, phase device below it |
+| The same sequencing on S1 cut the whole-circuit SNDR at tt from 80.1 to 72.9 dB (third harmonic) | Not isolated: the one-channel unit bench read the same HD3 with and without it (-89.8 and -90.4 dBc at tt) | S1 kept in its first form |
 
 ## Amplifier, CMFB and bias
 
