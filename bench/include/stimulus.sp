@@ -8,7 +8,7 @@
 * and trim_y for the Y sample after it. pz > 0 pauses every stimulus for pz inside each of the
 * first four holds of the record.
 .param ts0 = '(nwarm + 0.5)*tck + 50p'
-.param trel = 'ts0 - tck/4'
+.param trel = 'ts0 - 5*tck/4'
 .param tckn = '1e9*tck' ts0n = '1e9*ts0' treln = '1e9*trel' pzn = '1e9*pz'
 .param tpause = 'ts0n + (first + 0.75)*tckn'
 .param ttrim = 'ts0n + (first + count - 0.3)*tckn'

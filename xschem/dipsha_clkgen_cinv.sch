@@ -1,0 +1,41 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -160 0 0 0 {name=p1 lab=a}
+C {opin.sym} 160 0 0 1 {name=p2 lab=y}
+C {ipin.sym} -160 60 0 0 {name=p3 lab=clk}
+C {ipin.sym} -160 -60 0 0 {name=p4 lab=clk_b}
+C {iopin.sym} -160 -210 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -160 210 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MPA W=wp L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -150 0 0 {name=l1 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPC W=wp L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -60 0 0 {name=l2 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNC W=wn L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 60 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNA W=wn L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 150 0 0 {name=l4 lab=vss}
+T {clocked inverter, drives y while clk is high} -160 240 0 0 0.2 0.2 {}
+N 20 -150 40 -150 {}
+N 20 -60 40 -60 {}
+N 20 60 40 60 {}
+N 20 150 40 150 {}
+N -160 0 -100 0 {}
+N -100 -150 -100 0 {}
+N -100 0 -100 150 {}
+N -100 -150 -20 -150 {}
+N -100 150 -20 150 {}
+N -160 -60 -20 -60 {}
+N -160 60 -20 60 {}
+N 20 -120 20 -90 {}
+N 20 90 20 120 {}
+N 20 -30 20 0 {}
+N 20 0 20 30 {}
+N 20 0 160 0 {}
+N -160 -210 20 -210 {}
+N -160 210 20 210 {}
+N 20 -210 20 -180 {}
+N 20 180 20 210 {}

@@ -35,6 +35,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | sx to hx window of 0.46 ns at ss_cold on X only | The hold gate came from a weak latch NOR and an inverter, 0.68 ns after ck | Stronger latch output, delays taken from the driver input through a mid-threshold inverter, low-threshold NOR pull-up |
 | Windows varied too much across corners | The RC nodes fed gates with corner-dependent thresholds | Mid-threshold inverters, a 4:1 NOR, smaller RC delays and fewer gates on the delay paths |
 | sxe and sxe_b both high for 0.76 ns when tracking restarts | The sxe_b gate's release pull-up was 1 um | 8 and 4 um pull-ups; sxe_b now falls 0.33 ns before sxe rises |
+| Reset stopped every phase: no hold, no CMFB refresh, S2's boost capacitors uncharged | rst_n set the divider and gated off both channel enables | Reset leaves the divider running. A release flop (master open while ck is low, slave while ck is high, cleared by rst_n) holds a load pending from the release to the next ck rise. The load forces q low, so f loads 0 at the first ck fall, and it gates off X's enable before that edge |
+| hx fell only 22 to 40 ps before hy rose | hx was released by f_b, an inverter after f, while hy was released by f itself | A second slave latch takes q while ck is low and drives f_b, so f and f_b switch at the same depth; one channel's h_b now rises 0.27 ns (tt) to 0.17 ns (ff_cold) before the other's h |
+| Trim step 1.5 times larger at ss_cold than at tt | The trim resistor sat in series with the driver input, whose threshold near vdd turned the slowed edge into extra delay | Inverter, res_high_po and a switched bank (1x1 um MIM with a 1/0.9 um NMOS capacitor) on the node before a mid-threshold inverter, so the driver sees the same edge with trim high or low |
+| Trim stage step 27 ps at tt and 1.41 times larger at ss_cold | The 4 um PMOS of the inverter ahead of the resistor added its own corner-dependent resistance | 16 um PMOS, a smaller bank and more of it in the NMOS capacitor, which is depleted during most of the edge at ss_cold; 10.06 ps at tt and 10.47 ps at ss_cold at S2's gate |
+| Trim step 14.7 ps at ss_cold | The S1 and S3 delay RCs were tapped from the inverter that drives the trim resistor and loaded it | The RCs are tapped from se_b, after the driver |
+| S2 to S1 window of 0.44 ns at ss_cold and 0.22 ns at ff_cold | The S1 RC was tapped from the se gate, so the three extra gates of the se_b path subtracted from it differently at each corner, and the inverters on the RC nodes had standard thresholds | RCs tapped from se_b, low-threshold devices in the inverters that read the RC nodes; the windows still run from 0.21 ns at ff_cold to 0.41 ns (S2 to S1) and 0.46 ns (S1 to S3) at ss_hot |
+| xschem exited with code 10 on the pass-gate cell | Its symbol listed the output pin among the inputs | Output pin renamed y and drawn on the output side |
 
 ## Benches
 
