@@ -87,7 +87,7 @@ C {lab_pin.sym} 4500 -40 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 4500 40 0 0 {name=l27 lab=vss}
 T {logic, squares up} 4440 90 0 0 0.16 0.16 {}
 T {the release edge} 4440 108 0 0 0.16 0.16 {}
-T {Sampling edge of one channel: ck fall through its own gate, trim stage and driver} 100 -640 0 0 0.3 0.3 {}
+T {Sampling edge of one channel: ck fall through its own gate, trim stage and driver, then S1 and S3 from se_b} 100 -640 0 0 0.3 0.3 {}
 N 230 -20 240 -20 {}
 N 220 0 240 0 {}
 N 210 20 240 20 {}
