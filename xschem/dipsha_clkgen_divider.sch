@@ -6,342 +6,342 @@ S {}
 E {}
 C {ipin.sym} 100 -140 0 0 {name=p1 lab=ck}
 C {ipin.sym} 80 -200 0 0 {name=p2 lab=rst_n}
-C {opin.sym} 8440 -360 0 1 {name=p3 lab=f}
-C {opin.sym} 8460 -500 0 1 {name=p4 lab=f_b}
-C {opin.sym} 8480 -560 0 1 {name=p5 lab=enx}
-C {opin.sym} 8500 -540 0 1 {name=p6 lab=enxb}
-C {opin.sym} 8520 -600 0 1 {name=p7 lab=eny}
-C {opin.sym} 8540 -580 0 1 {name=p8 lab=enyb}
-C {opin.sym} 8560 -400 0 1 {name=p9 lab=an}
-C {opin.sym} 8580 -520 0 1 {name=p10 lab=chy}
-C {iopin.sym} -500 60 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -500 100 0 0 {name=p12 lab=vss}
-C {xschem/dipsha_clkgen_inv.sym} 300 0 0 0 {name=xlckb wn=2 wp=4}
-C {lab_pin.sym} 300 -40 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 300 40 0 0 {name=l2 lab=vss}
-T {latch clock: 10 latch} 240 90 0 0 0.16 0.16 {}
-T {gates} 240 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 600 0 0 0 {name=xlck wn=2 wp=4}
-C {lab_pin.sym} 600 -40 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 600 40 0 0 {name=l4 lab=vss}
-T {same as lckb} 540 90 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 900 0 0 0 {name=xrst wn=0.65 wp=1.3}
-C {lab_pin.sym} 900 -40 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 900 40 0 0 {name=l6 lab=vss}
-T {logic minimum} 840 90 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_pass.sym} 1200 0 0 0 {name=xrm wn=0.65 wp=0.65}
-C {lab_pin.sym} 1200 -60 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 1200 60 0 0 {name=l8 lab=vss}
-T {release flop, master:} 1140 90 0 0 0.16 0.16 {}
-T {takes rst_n while ck low} 1140 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 1500 0 0 0 {name=xrmi wn=0.65 wp=1.3}
-C {lab_pin.sym} 1500 -40 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 1500 40 0 0 {name=l10 lab=vss}
-C {xschem/dipsha_clkgen_cinv.sym} 1800 0 0 0 {name=xrmk wn=0.65 wp=1}
-C {lab_pin.sym} 1800 -60 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 1800 60 0 0 {name=l12 lab=vss}
-C {xschem/dipsha_clkgen_pass.sym} 2100 0 0 0 {name=xrs wn=0.65 wp=0.65}
-C {lab_pin.sym} 2100 -60 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 2100 60 0 0 {name=l14 lab=vss}
-T {slave: open while ck high} 2040 90 0 0 0.16 0.16 {}
-T {cleared while rst_n low} 2040 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_nor.sym} 2400 0 0 0 {name=xrsn wn=0.65 wp=1.3}
-C {lab_pin.sym} 2400 -50 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 2400 50 0 0 {name=l16 lab=vss}
-C {xschem/dipsha_clkgen_cinv.sym} 2700 0 0 0 {name=xrsk wn=0.65 wp=1}
-C {lab_pin.sym} 2700 -60 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 2700 60 0 0 {name=l18 lab=vss}
-C {xschem/dipsha_clkgen_nand.sym} 3000 0 0 0 {name=xldb wn=1 wp=1}
-C {lab_pin.sym} 3000 -50 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 3000 50 0 0 {name=l20 lab=vss}
-T {load pending from release} 2940 90 0 0 0.16 0.16 {}
-T {to the next ck rise} 2940 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 3300 0 0 0 {name=xld wn=1 wp=2}
-C {lab_pin.sym} 3300 -40 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 3300 40 0 0 {name=l22 lab=vss}
-T {ld forces q low} 3240 90 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_pass.sym} 3600 0 0 0 {name=xa wn=0.65 wp=0.65}
-C {lab_pin.sym} 3600 -60 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 3600 60 0 0 {name=l24 lab=vss}
-T {divider latch A, open} 3540 90 0 0 0.16 0.16 {}
-T {while ck high} 3540 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 3900 0 0 0 {name=xai wn=0.65 wp=1.3}
-C {lab_pin.sym} 3900 -40 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 3900 40 0 0 {name=l26 lab=vss}
-C {xschem/dipsha_clkgen_cinv.sym} 4200 0 0 0 {name=xak wn=0.65 wp=1}
-C {lab_pin.sym} 4200 -60 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 4200 60 0 0 {name=l28 lab=vss}
-C {xschem/dipsha_clkgen_nor.sym} 4500 0 0 0 {name=xq wn=1 wp=2}
-C {lab_pin.sym} 4500 -50 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 4500 50 0 0 {name=l30 lab=vss}
-T {q = not a1, low while} 4440 90 0 0 0.16 0.16 {}
-T {a load is pending} 4440 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 4800 0 0 0 {name=xqb wn=0.65 wp=1.3}
-C {lab_pin.sym} 4800 -40 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 4800 40 0 0 {name=l32 lab=vss}
-C {xschem/dipsha_clkgen_pass.sym} 5100 0 0 0 {name=xb wn=1 wp=1}
-C {lab_pin.sym} 5100 -60 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 5100 60 0 0 {name=l34 lab=vss}
-T {latch B, open while} 5040 90 0 0 0.16 0.16 {}
-T {ck low: f = q} 5040 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 5400 0 0 0 {name=xf wn=2 wp=4}
-C {lab_pin.sym} 5400 -40 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 5400 40 0 0 {name=l36 lab=vss}
-T {f: X held, drives} 5340 90 0 0 0.16 0.16 {}
-T {hy gate and chy} 5340 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_cinv.sym} 5700 0 0 0 {name=xbk wn=0.65 wp=1}
-C {lab_pin.sym} 5700 -60 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 5700 60 0 0 {name=l38 lab=vss}
-C {xschem/dipsha_clkgen_pass.sym} 6000 0 0 0 {name=xb2 wn=1 wp=1}
-C {lab_pin.sym} 6000 -60 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 6000 60 0 0 {name=l40 lab=vss}
-T {latch B', open while} 5940 90 0 0 0.16 0.16 {}
-T {ck low: f_b = qb} 5940 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 6300 0 0 0 {name=xfb wn=2 wp=4}
-C {lab_pin.sym} 6300 -40 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 6300 40 0 0 {name=l42 lab=vss}
-T {f_b drives hx gate at the} 6240 90 0 0 0.16 0.16 {}
-T {same depth as f drives hy} 6240 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_cinv.sym} 6600 0 0 0 {name=xb2k wn=0.65 wp=1}
-C {lab_pin.sym} 6600 -60 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 6600 60 0 0 {name=l44 lab=vss}
-C {xschem/dipsha_clkgen_inv.sym} 6900 0 0 0 {name=xchy wn=1 wp=2}
-C {lab_pin.sym} 6900 -40 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 6900 40 0 0 {name=l46 lab=vss}
-T {chy driver, timing free} 6840 90 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_nand.sym} 7200 0 0 0 {name=xenxb wn=1 wp=1}
-C {lab_pin.sym} 7200 -50 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 7200 50 0 0 {name=l48 lab=vss}
-T {X enable: off while} 7140 90 0 0 0.16 0.16 {}
-T {a load is pending} 7140 108 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 7500 0 0 0 {name=xenx wn=0.65 wp=1.3}
-C {lab_pin.sym} 7500 -40 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 7500 40 0 0 {name=l50 lab=vss}
-C {xschem/dipsha_clkgen_inv.sym} 7800 0 0 0 {name=xenyb wn=0.65 wp=1.3}
-C {lab_pin.sym} 7800 -40 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 7800 40 0 0 {name=l52 lab=vss}
-T {Y enable follows qb} 7740 90 0 0 0.16 0.16 {}
-C {xschem/dipsha_clkgen_inv.sym} 8100 0 0 0 {name=xeny wn=0.65 wp=1.3}
-C {lab_pin.sym} 8100 -40 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 8100 40 0 0 {name=l54 lab=vss}
+C {opin.sym} 6620 -360 0 1 {name=p3 lab=f}
+C {opin.sym} 6640 -500 0 1 {name=p4 lab=f_b}
+C {opin.sym} 6660 -560 0 1 {name=p5 lab=enx}
+C {opin.sym} 6680 -540 0 1 {name=p6 lab=enxb}
+C {opin.sym} 6700 -600 0 1 {name=p7 lab=eny}
+C {opin.sym} 6720 -580 0 1 {name=p8 lab=enyb}
+C {opin.sym} 6740 -400 0 1 {name=p9 lab=an}
+C {opin.sym} 6760 -520 0 1 {name=p10 lab=chy}
+C {iopin.sym} 100 60 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 100 100 0 0 {name=p12 lab=vss}
+C {xschem/dipsha_clkgen_inv.sym} 370 0 0 0 {name=xlckb wn=2 wp=4}
+C {lab_pin.sym} 370 -40 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 370 40 0 0 {name=l2 lab=vss}
+T {latch clock: 10 latch} 310 90 0 0 0.16 0.16 {}
+T {gates} 310 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 590 0 0 0 {name=xlck wn=2 wp=4}
+C {lab_pin.sym} 590 -40 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 590 40 0 0 {name=l4 lab=vss}
+T {same as lckb} 530 90 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 810 0 0 0 {name=xrst wn=0.65 wp=1.3}
+C {lab_pin.sym} 810 -40 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 810 40 0 0 {name=l6 lab=vss}
+T {logic minimum} 750 90 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_pass.sym} 1050 0 0 0 {name=xrm wn=0.65 wp=0.65}
+C {lab_pin.sym} 1050 -60 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 1050 60 0 0 {name=l8 lab=vss}
+T {release flop, master:} 990 90 0 0 0.16 0.16 {}
+T {takes rst_n while ck low} 990 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 1270 0 0 0 {name=xrmi wn=0.65 wp=1.3}
+C {lab_pin.sym} 1270 -40 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 1270 40 0 0 {name=l10 lab=vss}
+C {xschem/dipsha_clkgen_cinv.sym} 1510 0 0 0 {name=xrmk wn=0.65 wp=1}
+C {lab_pin.sym} 1510 -60 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 1510 60 0 0 {name=l12 lab=vss}
+C {xschem/dipsha_clkgen_pass.sym} 1750 0 0 0 {name=xrs wn=0.65 wp=0.65}
+C {lab_pin.sym} 1750 -60 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 1750 60 0 0 {name=l14 lab=vss}
+T {slave: open while ck high} 1690 90 0 0 0.16 0.16 {}
+T {cleared while rst_n low} 1690 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_nor.sym} 1980 0 0 0 {name=xrsn wn=0.65 wp=1.3}
+C {lab_pin.sym} 1980 -50 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 1980 50 0 0 {name=l16 lab=vss}
+C {xschem/dipsha_clkgen_cinv.sym} 2220 0 0 0 {name=xrsk wn=0.65 wp=1}
+C {lab_pin.sym} 2220 -60 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 2220 60 0 0 {name=l18 lab=vss}
+C {xschem/dipsha_clkgen_nand.sym} 2450 0 0 0 {name=xldb wn=1 wp=1}
+C {lab_pin.sym} 2450 -50 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 2450 50 0 0 {name=l20 lab=vss}
+T {load pending from release} 2390 90 0 0 0.16 0.16 {}
+T {to the next ck rise} 2390 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 2670 0 0 0 {name=xld wn=1 wp=2}
+C {lab_pin.sym} 2670 -40 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 2670 40 0 0 {name=l22 lab=vss}
+T {ld forces q low} 2610 90 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_pass.sym} 2910 0 0 0 {name=xa wn=0.65 wp=0.65}
+C {lab_pin.sym} 2910 -60 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 2910 60 0 0 {name=l24 lab=vss}
+T {divider latch A, open} 2850 90 0 0 0.16 0.16 {}
+T {while ck high} 2850 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 3130 0 0 0 {name=xai wn=0.65 wp=1.3}
+C {lab_pin.sym} 3130 -40 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 3130 40 0 0 {name=l26 lab=vss}
+C {xschem/dipsha_clkgen_cinv.sym} 3370 0 0 0 {name=xak wn=0.65 wp=1}
+C {lab_pin.sym} 3370 -60 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 3370 60 0 0 {name=l28 lab=vss}
+C {xschem/dipsha_clkgen_nor.sym} 3600 0 0 0 {name=xq wn=1 wp=2}
+C {lab_pin.sym} 3600 -50 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 3600 50 0 0 {name=l30 lab=vss}
+T {q = not a1, low while} 3540 90 0 0 0.16 0.16 {}
+T {a load is pending} 3540 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 3820 0 0 0 {name=xqb wn=0.65 wp=1.3}
+C {lab_pin.sym} 3820 -40 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 3820 40 0 0 {name=l32 lab=vss}
+C {xschem/dipsha_clkgen_pass.sym} 4060 0 0 0 {name=xb wn=1 wp=1}
+C {lab_pin.sym} 4060 -60 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 4060 60 0 0 {name=l34 lab=vss}
+T {latch B, open while} 4000 90 0 0 0.16 0.16 {}
+T {ck low: f = q} 4000 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 4280 0 0 0 {name=xf wn=2 wp=4}
+C {lab_pin.sym} 4280 -40 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 4280 40 0 0 {name=l36 lab=vss}
+T {f: X held, drives} 4220 90 0 0 0.16 0.16 {}
+T {hy gate and chy} 4220 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_cinv.sym} 4520 0 0 0 {name=xbk wn=0.65 wp=1}
+C {lab_pin.sym} 4520 -60 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 4520 60 0 0 {name=l38 lab=vss}
+C {xschem/dipsha_clkgen_pass.sym} 4760 0 0 0 {name=xb2 wn=1 wp=1}
+C {lab_pin.sym} 4760 -60 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 4760 60 0 0 {name=l40 lab=vss}
+T {latch B', open while} 4700 90 0 0 0.16 0.16 {}
+T {ck low: f_b = qb} 4700 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 4980 0 0 0 {name=xfb wn=2 wp=4}
+C {lab_pin.sym} 4980 -40 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 4980 40 0 0 {name=l42 lab=vss}
+T {f_b drives hx gate at the} 4920 90 0 0 0.16 0.16 {}
+T {same depth as f drives hy} 4920 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_cinv.sym} 5220 0 0 0 {name=xb2k wn=0.65 wp=1}
+C {lab_pin.sym} 5220 -60 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 5220 60 0 0 {name=l44 lab=vss}
+C {xschem/dipsha_clkgen_inv.sym} 5440 0 0 0 {name=xchy wn=1 wp=2}
+C {lab_pin.sym} 5440 -40 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 5440 40 0 0 {name=l46 lab=vss}
+T {chy driver, timing free} 5380 90 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_nand.sym} 5670 0 0 0 {name=xenxb wn=1 wp=1}
+C {lab_pin.sym} 5670 -50 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 5670 50 0 0 {name=l48 lab=vss}
+T {X enable: off while} 5610 90 0 0 0.16 0.16 {}
+T {a load is pending} 5610 108 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 5890 0 0 0 {name=xenx wn=0.65 wp=1.3}
+C {lab_pin.sym} 5890 -40 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 5890 40 0 0 {name=l50 lab=vss}
+C {xschem/dipsha_clkgen_inv.sym} 6110 0 0 0 {name=xenyb wn=0.65 wp=1.3}
+C {lab_pin.sym} 6110 -40 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 6110 40 0 0 {name=l52 lab=vss}
+T {Y enable follows qb} 6050 90 0 0 0.16 0.16 {}
+C {xschem/dipsha_clkgen_inv.sym} 6330 0 0 0 {name=xeny wn=0.65 wp=1.3}
+C {lab_pin.sym} 6330 -40 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 6330 40 0 0 {name=l54 lab=vss}
 T {Latch clocks, release flop, divide-by-2 with its two slave latches, channel enables} 100 -680 0 0 0.3 0.3 {}
-N 230 0 240 0 {}
-N 360 0 370 0 {}
-N 530 0 540 0 {}
-N 660 0 670 0 {}
-N 830 0 840 0 {}
-N 960 0 970 0 {}
-N 1130 -20 1140 -20 {}
-N 1260 -20 1270 -20 {}
-N 1120 0 1140 0 {}
-N 1110 20 1140 20 {}
-N 1430 0 1440 0 {}
-N 1560 0 1570 0 {}
-N 1730 -20 1740 -20 {}
-N 1860 -20 1870 -20 {}
-N 1720 0 1740 0 {}
-N 1710 20 1740 20 {}
-N 2030 -20 2040 -20 {}
-N 2160 -20 2170 -20 {}
-N 2020 0 2040 0 {}
-N 2010 20 2040 20 {}
-N 2330 -10 2340 -10 {}
-N 2320 10 2340 10 {}
-N 2460 -10 2470 -10 {}
-N 2630 -20 2640 -20 {}
-N 2760 -20 2770 -20 {}
-N 2620 0 2640 0 {}
-N 2610 20 2640 20 {}
-N 2930 -10 2940 -10 {}
-N 2920 10 2940 10 {}
-N 3060 -10 3070 -10 {}
-N 3230 0 3240 0 {}
-N 3360 0 3370 0 {}
-N 3530 -20 3540 -20 {}
-N 3660 -20 3670 -20 {}
-N 3520 0 3540 0 {}
-N 3510 20 3540 20 {}
-N 3830 0 3840 0 {}
-N 3960 0 3970 0 {}
-N 4130 -20 4140 -20 {}
-N 4260 -20 4270 -20 {}
-N 4120 0 4140 0 {}
-N 4110 20 4140 20 {}
-N 4430 -10 4440 -10 {}
-N 4420 10 4440 10 {}
-N 4560 -10 4570 -10 {}
-N 4730 0 4740 0 {}
-N 4860 0 4870 0 {}
-N 5030 -20 5040 -20 {}
-N 5160 -20 5170 -20 {}
-N 5020 0 5040 0 {}
-N 5010 20 5040 20 {}
-N 5330 0 5340 0 {}
-N 5460 0 5470 0 {}
-N 5630 -20 5640 -20 {}
-N 5760 -20 5770 -20 {}
-N 5620 0 5640 0 {}
-N 5610 20 5640 20 {}
-N 5930 -20 5940 -20 {}
-N 6060 -20 6070 -20 {}
-N 5920 0 5940 0 {}
-N 5910 20 5940 20 {}
-N 6230 0 6240 0 {}
-N 6360 0 6370 0 {}
-N 6530 -20 6540 -20 {}
-N 6660 -20 6670 -20 {}
-N 6520 0 6540 0 {}
-N 6510 20 6540 20 {}
-N 6830 0 6840 0 {}
-N 6960 0 6970 0 {}
-N 7130 -10 7140 -10 {}
-N 7120 10 7140 10 {}
-N 7260 -10 7270 -10 {}
-N 7430 0 7440 0 {}
-N 7560 0 7570 0 {}
-N 7730 0 7740 0 {}
-N 7860 0 7870 0 {}
-N 8030 0 8040 0 {}
-N 8160 0 8170 0 {}
-N 230 -140 230 0 {}
-N 100 -140 230 -140 {}
-N 370 -160 370 0 {}
-N 530 -160 530 0 {}
-N 1120 -160 1120 0 {}
-N 1710 -160 1710 20 {}
-N 2010 -160 2010 20 {}
-N 2620 -160 2620 0 {}
-N 3510 -160 3510 20 {}
-N 4120 -160 4120 0 {}
-N 5020 -160 5020 0 {}
-N 5610 -160 5610 20 {}
-N 5920 -160 5920 0 {}
-N 6510 -160 6510 20 {}
-N 370 -160 530 -160 {}
-N 530 -160 1120 -160 {}
-N 1120 -160 1710 -160 {}
-N 1710 -160 2010 -160 {}
-N 2010 -160 2620 -160 {}
-N 2620 -160 3510 -160 {}
-N 3510 -160 4120 -160 {}
-N 4120 -160 5020 -160 {}
-N 5020 -160 5610 -160 {}
-N 5610 -160 5920 -160 {}
-N 5920 -160 6510 -160 {}
-N 670 -180 670 0 {}
-N 1110 -180 1110 20 {}
-N 1720 -180 1720 0 {}
-N 2020 -180 2020 0 {}
-N 2610 -180 2610 20 {}
-N 3520 -180 3520 0 {}
-N 4110 -180 4110 20 {}
-N 5010 -180 5010 20 {}
-N 5620 -180 5620 0 {}
-N 5910 -180 5910 20 {}
-N 6520 -180 6520 0 {}
-N 670 -180 1110 -180 {}
-N 1110 -180 1720 -180 {}
-N 1720 -180 2020 -180 {}
-N 2020 -180 2610 -180 {}
-N 2610 -180 3520 -180 {}
-N 3520 -180 4110 -180 {}
-N 4110 -180 5010 -180 {}
-N 5010 -180 5620 -180 {}
-N 5620 -180 5910 -180 {}
-N 5910 -180 6520 -180 {}
-N 830 -200 830 0 {}
-N 1130 -200 1130 -20 {}
-N 2930 -200 2930 -10 {}
-N 80 -200 830 -200 {}
-N 830 -200 1130 -200 {}
-N 1130 -200 2930 -200 {}
-N 970 -220 970 0 {}
-N 2330 -220 2330 -10 {}
-N 970 -220 2330 -220 {}
-N 1270 -240 1270 -20 {}
-N 1430 -240 1430 0 {}
-N 1870 -240 1870 -20 {}
-N 1270 -240 1430 -240 {}
-N 1430 -240 1870 -240 {}
-N 1570 -260 1570 0 {}
-N 1730 -260 1730 -20 {}
-N 2030 -260 2030 -20 {}
-N 1570 -260 1730 -260 {}
-N 1730 -260 2030 -260 {}
-N 2170 -280 2170 -20 {}
-N 2320 -280 2320 10 {}
-N 2770 -280 2770 -20 {}
-N 2920 -280 2920 10 {}
-N 2170 -280 2320 -280 {}
-N 2320 -280 2770 -280 {}
-N 2770 -280 2920 -280 {}
-N 2470 -300 2470 -10 {}
-N 2630 -300 2630 -20 {}
-N 2470 -300 2630 -300 {}
-N 3070 -320 3070 -10 {}
-N 3230 -320 3230 0 {}
-N 7120 -320 7120 10 {}
-N 3070 -320 3230 -320 {}
-N 3230 -320 7120 -320 {}
-N 3370 -340 3370 0 {}
-N 4430 -340 4430 -10 {}
-N 3370 -340 4430 -340 {}
-N 3530 -360 3530 -20 {}
-N 5470 -360 5470 0 {}
-N 5630 -360 5630 -20 {}
-N 6830 -360 6830 0 {}
-N 3530 -360 5470 -360 {}
-N 5470 -360 5630 -360 {}
-N 5630 -360 6830 -360 {}
-N 6830 -360 8440 -360 {}
-N 3670 -380 3670 -20 {}
-N 3830 -380 3830 0 {}
-N 4270 -380 4270 -20 {}
-N 4420 -380 4420 10 {}
-N 3670 -380 3830 -380 {}
-N 3830 -380 4270 -380 {}
-N 4270 -380 4420 -380 {}
-N 3970 -400 3970 0 {}
-N 4130 -400 4130 -20 {}
-N 3970 -400 4130 -400 {}
-N 4130 -400 8560 -400 {}
-N 4570 -420 4570 -10 {}
-N 4730 -420 4730 0 {}
-N 5930 -420 5930 -20 {}
-N 7130 -420 7130 -10 {}
-N 4570 -420 4730 -420 {}
-N 4730 -420 5930 -420 {}
-N 5930 -420 7130 -420 {}
-N 4870 -440 4870 0 {}
-N 5030 -440 5030 -20 {}
-N 7730 -440 7730 0 {}
-N 4870 -440 5030 -440 {}
-N 5030 -440 7730 -440 {}
-N 5170 -460 5170 -20 {}
-N 5330 -460 5330 0 {}
-N 5770 -460 5770 -20 {}
-N 5170 -460 5330 -460 {}
-N 5330 -460 5770 -460 {}
-N 6070 -480 6070 -20 {}
-N 6230 -480 6230 0 {}
-N 6670 -480 6670 -20 {}
-N 6070 -480 6230 -480 {}
-N 6230 -480 6670 -480 {}
-N 6370 -500 6370 0 {}
-N 6530 -500 6530 -20 {}
-N 6370 -500 6530 -500 {}
-N 6530 -500 8460 -500 {}
-N 6970 -520 6970 0 {}
-N 6970 -520 8580 -520 {}
-N 7270 -540 7270 -10 {}
-N 7430 -540 7430 0 {}
-N 7270 -540 7430 -540 {}
-N 7430 -540 8500 -540 {}
-N 7570 -560 7570 0 {}
-N 7570 -560 8480 -560 {}
-N 7870 -580 7870 0 {}
-N 8030 -580 8030 0 {}
-N 7870 -580 8030 -580 {}
-N 8030 -580 8540 -580 {}
-N 8170 -600 8170 0 {}
-N 8170 -600 8520 -600 {}
+N 300 0 310 0 {}
+N 430 0 440 0 {}
+N 520 0 530 0 {}
+N 650 0 660 0 {}
+N 740 0 750 0 {}
+N 870 0 880 0 {}
+N 980 -20 990 -20 {}
+N 1110 -20 1120 -20 {}
+N 970 0 990 0 {}
+N 960 20 990 20 {}
+N 1200 0 1210 0 {}
+N 1330 0 1340 0 {}
+N 1440 -20 1450 -20 {}
+N 1570 -20 1580 -20 {}
+N 1430 0 1450 0 {}
+N 1420 20 1450 20 {}
+N 1680 -20 1690 -20 {}
+N 1810 -20 1820 -20 {}
+N 1670 0 1690 0 {}
+N 1660 20 1690 20 {}
+N 1910 -10 1920 -10 {}
+N 1900 10 1920 10 {}
+N 2040 -10 2050 -10 {}
+N 2150 -20 2160 -20 {}
+N 2280 -20 2290 -20 {}
+N 2140 0 2160 0 {}
+N 2130 20 2160 20 {}
+N 2380 -10 2390 -10 {}
+N 2370 10 2390 10 {}
+N 2510 -10 2520 -10 {}
+N 2600 0 2610 0 {}
+N 2730 0 2740 0 {}
+N 2840 -20 2850 -20 {}
+N 2970 -20 2980 -20 {}
+N 2830 0 2850 0 {}
+N 2820 20 2850 20 {}
+N 3060 0 3070 0 {}
+N 3190 0 3200 0 {}
+N 3300 -20 3310 -20 {}
+N 3430 -20 3440 -20 {}
+N 3290 0 3310 0 {}
+N 3280 20 3310 20 {}
+N 3530 -10 3540 -10 {}
+N 3520 10 3540 10 {}
+N 3660 -10 3670 -10 {}
+N 3750 0 3760 0 {}
+N 3880 0 3890 0 {}
+N 3990 -20 4000 -20 {}
+N 4120 -20 4130 -20 {}
+N 3980 0 4000 0 {}
+N 3970 20 4000 20 {}
+N 4210 0 4220 0 {}
+N 4340 0 4350 0 {}
+N 4450 -20 4460 -20 {}
+N 4580 -20 4590 -20 {}
+N 4440 0 4460 0 {}
+N 4430 20 4460 20 {}
+N 4690 -20 4700 -20 {}
+N 4820 -20 4830 -20 {}
+N 4680 0 4700 0 {}
+N 4670 20 4700 20 {}
+N 4910 0 4920 0 {}
+N 5040 0 5050 0 {}
+N 5150 -20 5160 -20 {}
+N 5280 -20 5290 -20 {}
+N 5140 0 5160 0 {}
+N 5130 20 5160 20 {}
+N 5370 0 5380 0 {}
+N 5500 0 5510 0 {}
+N 5600 -10 5610 -10 {}
+N 5590 10 5610 10 {}
+N 5730 -10 5740 -10 {}
+N 5820 0 5830 0 {}
+N 5950 0 5960 0 {}
+N 6040 0 6050 0 {}
+N 6170 0 6180 0 {}
+N 6260 0 6270 0 {}
+N 6390 0 6400 0 {}
+N 300 -140 300 0 {}
+N 100 -140 300 -140 {}
+N 440 -160 440 0 {}
+N 520 -160 520 0 {}
+N 970 -160 970 0 {}
+N 1420 -160 1420 20 {}
+N 1660 -160 1660 20 {}
+N 2140 -160 2140 0 {}
+N 2820 -160 2820 20 {}
+N 3290 -160 3290 0 {}
+N 3980 -160 3980 0 {}
+N 4430 -160 4430 20 {}
+N 4680 -160 4680 0 {}
+N 5130 -160 5130 20 {}
+N 440 -160 520 -160 {}
+N 520 -160 970 -160 {}
+N 970 -160 1420 -160 {}
+N 1420 -160 1660 -160 {}
+N 1660 -160 2140 -160 {}
+N 2140 -160 2820 -160 {}
+N 2820 -160 3290 -160 {}
+N 3290 -160 3980 -160 {}
+N 3980 -160 4430 -160 {}
+N 4430 -160 4680 -160 {}
+N 4680 -160 5130 -160 {}
+N 660 -180 660 0 {}
+N 960 -180 960 20 {}
+N 1430 -180 1430 0 {}
+N 1670 -180 1670 0 {}
+N 2130 -180 2130 20 {}
+N 2830 -180 2830 0 {}
+N 3280 -180 3280 20 {}
+N 3970 -180 3970 20 {}
+N 4440 -180 4440 0 {}
+N 4670 -180 4670 20 {}
+N 5140 -180 5140 0 {}
+N 660 -180 960 -180 {}
+N 960 -180 1430 -180 {}
+N 1430 -180 1670 -180 {}
+N 1670 -180 2130 -180 {}
+N 2130 -180 2830 -180 {}
+N 2830 -180 3280 -180 {}
+N 3280 -180 3970 -180 {}
+N 3970 -180 4440 -180 {}
+N 4440 -180 4670 -180 {}
+N 4670 -180 5140 -180 {}
+N 740 -200 740 0 {}
+N 980 -200 980 -20 {}
+N 2380 -200 2380 -10 {}
+N 80 -200 740 -200 {}
+N 740 -200 980 -200 {}
+N 980 -200 2380 -200 {}
+N 880 -220 880 0 {}
+N 1910 -220 1910 -10 {}
+N 880 -220 1910 -220 {}
+N 1120 -240 1120 -20 {}
+N 1200 -240 1200 0 {}
+N 1580 -240 1580 -20 {}
+N 1120 -240 1200 -240 {}
+N 1200 -240 1580 -240 {}
+N 1340 -260 1340 0 {}
+N 1440 -260 1440 -20 {}
+N 1680 -260 1680 -20 {}
+N 1340 -260 1440 -260 {}
+N 1440 -260 1680 -260 {}
+N 1820 -280 1820 -20 {}
+N 1900 -280 1900 10 {}
+N 2290 -280 2290 -20 {}
+N 2370 -280 2370 10 {}
+N 1820 -280 1900 -280 {}
+N 1900 -280 2290 -280 {}
+N 2290 -280 2370 -280 {}
+N 2050 -300 2050 -10 {}
+N 2150 -300 2150 -20 {}
+N 2050 -300 2150 -300 {}
+N 2520 -320 2520 -10 {}
+N 2600 -320 2600 0 {}
+N 5590 -320 5590 10 {}
+N 2520 -320 2600 -320 {}
+N 2600 -320 5590 -320 {}
+N 2740 -340 2740 0 {}
+N 3530 -340 3530 -10 {}
+N 2740 -340 3530 -340 {}
+N 2840 -360 2840 -20 {}
+N 4350 -360 4350 0 {}
+N 4450 -360 4450 -20 {}
+N 5370 -360 5370 0 {}
+N 2840 -360 4350 -360 {}
+N 4350 -360 4450 -360 {}
+N 4450 -360 5370 -360 {}
+N 5370 -360 6620 -360 {}
+N 2980 -380 2980 -20 {}
+N 3060 -380 3060 0 {}
+N 3440 -380 3440 -20 {}
+N 3520 -380 3520 10 {}
+N 2980 -380 3060 -380 {}
+N 3060 -380 3440 -380 {}
+N 3440 -380 3520 -380 {}
+N 3200 -400 3200 0 {}
+N 3300 -400 3300 -20 {}
+N 3200 -400 3300 -400 {}
+N 3300 -400 6740 -400 {}
+N 3670 -420 3670 -10 {}
+N 3750 -420 3750 0 {}
+N 4690 -420 4690 -20 {}
+N 5600 -420 5600 -10 {}
+N 3670 -420 3750 -420 {}
+N 3750 -420 4690 -420 {}
+N 4690 -420 5600 -420 {}
+N 3890 -440 3890 0 {}
+N 3990 -440 3990 -20 {}
+N 6040 -440 6040 0 {}
+N 3890 -440 3990 -440 {}
+N 3990 -440 6040 -440 {}
+N 4130 -460 4130 -20 {}
+N 4210 -460 4210 0 {}
+N 4590 -460 4590 -20 {}
+N 4130 -460 4210 -460 {}
+N 4210 -460 4590 -460 {}
+N 4830 -480 4830 -20 {}
+N 4910 -480 4910 0 {}
+N 5290 -480 5290 -20 {}
+N 4830 -480 4910 -480 {}
+N 4910 -480 5290 -480 {}
+N 5050 -500 5050 0 {}
+N 5150 -500 5150 -20 {}
+N 5050 -500 5150 -500 {}
+N 5150 -500 6640 -500 {}
+N 5510 -520 5510 0 {}
+N 5510 -520 6760 -520 {}
+N 5740 -540 5740 -10 {}
+N 5820 -540 5820 0 {}
+N 5740 -540 5820 -540 {}
+N 5820 -540 6680 -540 {}
+N 5960 -560 5960 0 {}
+N 5960 -560 6660 -560 {}
+N 6180 -580 6180 0 {}
+N 6260 -580 6260 0 {}
+N 6180 -580 6260 -580 {}
+N 6260 -580 6720 -580 {}
+N 6400 -600 6400 0 {}
+N 6400 -600 6700 -600 {}

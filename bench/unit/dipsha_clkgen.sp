@@ -30,7 +30,7 @@ vss vss 0 0
 
 * master clock through 50 ohm
 * Its falling edges cross mid-rail at tf(k) = 8.383 ns + k*16.667 ns.
-vck ckg 0 pulse(0 {vdd} 0 100p 100p 8.2333n 16.6667n)
+vck ckg 0 pulse(0 {vdd} 0 100p 100p {1/120meg - 100p} {1/60meg})
 rck ckg ck 50
 
 * reset: divider free-running until the first release 4.17 ns before tf(4); then a reset while X
