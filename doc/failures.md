@@ -42,6 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Trim step 14.7 ps at ss_cold | The S1 and S3 delay RCs were tapped from the inverter that drives the trim resistor and loaded it | The RCs are tapped from se_b, after the driver |
 | S2 to S1 window of 0.44 ns at ss_cold and 0.22 ns at ff_cold | The S1 RC was tapped from the se gate, so the three extra gates of the se_b path subtracted from it differently at each corner, and the inverters on the RC nodes had standard thresholds | RCs tapped from se_b, low-threshold devices in the inverters that read the RC nodes; the windows still run from 0.21 ns at ff_cold to 0.41 ns (S2 to S1) and 0.46 ns (S1 to S3) at ss_hot |
 | xschem exited with code 10 on the pass-gate cell | Its symbol listed the output pin among the inputs | Output pin renamed y and drawn on the output side |
+| Largest bootstrapped-switch voltage at tt rose from 2.13 V (S3 cascode Vds) to 2.28 V (S3 Vgd, channel X) with this clock generator | Not found: a release delay 0.4 ns longer gave 2.27 V and an S3 gap 50 ps narrower gave 2.28 V | Open |
 
 ## Benches
 
