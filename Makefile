@@ -30,6 +30,9 @@ build/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q '^\*\*\.subckt' $@ || grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: top subckt is not $*"; exit 1; }
 
+# the clock generator is drawn from sub-cells of its own
+build/dipsha_clkgen.spice: $(wildcard xschem/dipsha_clkgen_*.sch xschem/dipsha_clkgen_*.sym)
+
 # draw the core cells in Magic and print their areas
 layout: build/layout/magic.log build/layout/extract.log
 	@grep '^layout:' $<
@@ -127,7 +130,7 @@ settlepoint: netlist layout
 	@mkdir -p build/settlepoint runs
 	@for corner in $(CORNERS); do echo $$corner; done | \
 	  xargs -P $$(nproc) -I{} sh -c 'echo "settlepoint: DC record at {}"; \
-	    signoff sim $(CONFIG) startup --corner {} --samples 0 --at rampon=0 --at nwarm=1 --at count=48 \
+	    signoff sim $(CONFIG) startup --corner {} --samples 0 --at rampon=0 --at nwarm=2 --at count=48 \
 	      -j 1 --out build/settlepoint/{} > build/settlepoint/{}.log 2>&1 || true'
 	@{ echo "# make settlepoint $(STAMP), extracted dipsha_amp and dipsha_cmfb, other blocks schematic: first sample after release from which a DC record stays within 0.05 LSB"; \
 	  for corner in $(CORNERS); do \

@@ -3,7 +3,7 @@ DIPSHA loop bench
 
 * At a 50 ps step the hold levels moved enough at ss_cold that the loop instance's operating
 * point for channel Y did not converge (make step), so this bench keeps 20 ps.
-.param tck='1/60meg' nwarm=4 rampon=0 tramp=200n tmax=20p
+.param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=20p
 .param ain=0 fin=1meg phin=0 asq=0 vdc=0
 .param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0
 .param first=0 count=8

@@ -2,7 +2,7 @@
 * 16-sample coherent record of 7 cycles for the per-channel sine fit, then one trimmed edge of
 * each channel. The script that includes this deck sets trimx, trimy and tstep, and ends it.
 
-.param tck='1/60meg' nwarm=1 rampon=0 tramp=200n tmax=50p
+.param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=50p
 .param ain=0.6 fin='7/(16*tck)' phin=0 asq=0 vdc=0
 .param prelx=0 prely=0 pz=0
 .param first=16 count=16

@@ -3,7 +3,7 @@ DIPSHA settle bench
 * stimulus paused for 150 ns inside each of the four measured holds, so that those holds settle
 * fully with the same loads, edges and charge
 
-.param tck='1/60meg' nwarm=1 rampon=0 tramp=200n tmax=50p
+.param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=50p
 .param ain=0 fin=1meg phin=0 asq=0.6 vdc=0
 .param trimx=0 trimy=0 tstep=0 pz=0
 .param first=16 count=4

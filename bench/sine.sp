@@ -1,7 +1,7 @@
 DIPSHA sine bench
 * 64-sample coherent sine of 31 cycles at 60 MS/s through the whole circuit
 
-.param tck='1/60meg' nwarm=1 rampon=0 tramp=200n tmax=50p
+.param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=50p
 .param ain=0.6 fin='31/(64*tck)' phin=0 asq=0 vdc=0
 .param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0
 .param first=16 count=64
