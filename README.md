@@ -74,7 +74,7 @@ built yet (the model, the control logic, the drawn core), are listed with their 
 | vcm | in | common-mode reference, vdd/2 |
 | iref | in | 20 uA reference current into the bias generator |
 | ck | in | 60 MHz master clock |
-| rst_n | in | low holds the divider; release it while ck is high, at least 2 ns before a falling edge, and channel X samples at that edge |
+| rst_n | in | low re-phases the clock generator without stopping it: every phase keeps running, so the outputs, cmc and the boost capacitors stay refreshed. Release it while ck is high, at least 2 ns before a falling edge and at least one period after it fell; channel X then tracks for the period after that edge and takes the first sample at its end |
 | trim_x, trim_y | in | high adds the trim step (10 ps at tt) to that channel's sampling edge |
 | chy | out | high while channel Y is held |
 | ready | out | held low until the control logic is built |
@@ -83,7 +83,15 @@ built yet (the model, the control logic, the drawn core), are listed with their 
 ## Design
 
 The circuit is five leaf cells drawn as xschem schematics in `xschem/`, with the reason for
-each size written beside its device, and two levels of hand-written SPICE in `spice/`.
+each size written beside its device, and two levels of hand-written SPICE in `spice/`. The core,
+`dipsha_amp` with `dipsha_cmfb`, is also drawn in Magic by `layout/dipsha_core.tcl` with the kit's
+device generators: the two input pairs interleaved common-centroid with dummies at the row ends
+inside a guard ring, and the compensation and CMFB capacitors as MIM arrays. `make layout`
+writes it under `build/layout/` and prints the areas (8564.9 um2 for the amplifier and 2501.3 um2
+for the CMFB). The whole-circuit benches simulate these two cells from their extracted layout,
+the others from their schematics.
+
+![core layout](doc/dipsha_core.png)
 
 | cell | contents |
 |---|---|
@@ -91,8 +99,8 @@ each size written beside its device, and two levels of hand-written SPICE in `sp
 | `dipsha_amp` | folded cascode with two switched NMOS input pairs of 46 um2 a device and one steered tail, common-source NMOS second stage with low-threshold PMOS loads driven by the CMFB, 0.74 pF cascode (Ahuja) compensation a side |
 | `dipsha_cmfb` | switched-capacitor sense with two refresh sets, one swapped onto the outputs at every ck rising edge |
 | `dipsha_bias` | cascode bias from iref, vsum from a replica of an input-pair device through a PMOS follower with a 4 pF MIM |
-| `dipsha_clkgen` | divide-by-2 with reset, one gate and one driver per channel for the sampling edge, resistor-capacitor windows, overlapped steering, two CMFB sets, two trim networks on `res_high_po` |
-| `dipsha_sha` (`spice/dipsha_sha.sp`) | the five blocks with an estimated wire load on every net between them |
+| `dipsha_clkgen` | divide-by-2 that keeps toggling in reset and is loaded on release, one gate and one driver per channel for the sampling edge, resistor-capacitor windows, overlapped steering, two CMFB sets, and per channel a trim stage (an inverter, 830 ohm of `res_high_po` and a MIM and NMOS capacitor bank switched onto its node, then a mid-threshold inverter). It is drawn from sub-cells of its own (`xschem/dipsha_clkgen_*.sch`) |
+| `dipsha_sha` (`spice/dipsha_sha.sp`) | the five blocks with an estimated wire load on every net between them, except cmc, which lies wholly inside the drawn core |
 | `dipsha` (`spice/dipsha.sp`) | the pins above |
 
 The idle input pair has no tail current and its summing nodes sit at vsum through S2, so it keeps
@@ -113,9 +121,10 @@ The benches are plain ngspice decks in `bench/`, sharing one stimulus and one ne
 (`bench/include/`). Every input comes through 50 ohm with 100 ps clock edges, the clock period is
 exactly 1/60 MHz, and the next stage is a bank a channel of 1.5 pF a side behind 120 ohm
 low-threshold switches. The banks sample on their bottom plates at the ck falling edge that ends
-the hold, and every held value is read across the bank's capacitors as their bottom plates open.
-The sine, settle and match benches have one warm-up period before reset is released, and their
-records start at the sixteenth sample after release. The maximum time step is 50 ps, and 20 ps
+the hold, through transmission gates as strong as the top switches, and every held value is read
+across the bank's capacitors as their bottom plates open. Every bench runs the clock for one
+warm-up period before reset is released, and the records of the sine, settle and match benches
+start at the sixteenth sample after release. The maximum time step is 50 ps, and 20 ps
 in the loop bench (see CPU time below).
 
 Every stimulus is a table of one warped time node, `tw`, which follows time except inside pause
@@ -128,8 +137,8 @@ the same edges.
 |---|---|---|
 | `sine` | whole top level, 64-sample coherent sine of 31 cycles at 60 MS/s | `sndr_db`, `sfdr_db` (fs/2 tone excluded), `power_mw`, `vstress_v` (bootstrapped switches only) |
 | `settle` | input alternating +/-0.6 V between the channels, each bank precharged to the other channel's level, four holds compared with a reference run of the same deck paused for 150 ns inside each of them | `err_mv` |
-| `loop` | loop gain in hold by voltage and current injection at the amplifier outputs, channel X and Y, differential and common mode | `pm_deg`, `pm_cm_deg`, `s3_ohm`, `op_dist_mv`, `tail_vds_v`, `steer_vds_v`, `headroom_v`, `load_switch_ohm` |
-| `startup` | 200 ns supply ramp with the clock running and a DC input | `ready_ns` |
+| `loop` | loop gain in hold by voltage and current injection at the amplifier outputs, channel X and Y, differential and common mode; every node that floats in hold is pinned through 1 Gohm to its level in a transient of the same deck, each pair passed as its mean and its difference, and a crossing that is not found prints a margin of -1000 deg | `pm_deg`, `pm_cm_deg`, `s3_ohm`, `op_dist_mv`, `tail_vds_v`, `steer_vds_v`, `headroom_v`, `load_switch_ohm` |
+| `startup` | 200 ns supply ramp with the clock running and a DC input; the final value of each channel is the mean of its samples among the last 16, which must lie within 0.1 LSB of each other or the bench fails | `ready_ns` |
 | `match` | one transient a sample (`bench/match.sp`, run by `python3 -m dipsha.match`): per-channel sine fit of a 16-sample record of 7 cycles, then one edge of each channel with its trim pin high | `offset_diff_mv`, `gain_diff_pct`, `skew_ps`, `skew_trim_ps`, `trim_step_x_ps`, `trim_step_y_ps` |
 
 The trim step of each channel is measured at S2's gate, where it acts. With k the untrimmed skew
@@ -174,6 +183,8 @@ step up to 0.37 ps lower on the same 20 ps run.
 |---|---|
 | ngspice 45 | every simulation |
 | xschem | netlisting the leaf cells |
+| Magic 8.3 | drawing and extracting the core (`layout/`) |
+| Netgen and KLayout | LVS and DRC of the core, run by `signoff` |
 | sky130A PDK at `$PDK_ROOT` | devices, models and xschem symbols |
 | Python 3 with NumPy and pytest | measurements and their tests |
 | GNU time (`/usr/bin/time`) | CPU seconds of each run in `make step` |
@@ -191,8 +202,9 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the tests of the measurements, netlists the leaf cells and runs
-`signoff run signoff/dipsha.toml`. The other targets record their results under `runs/`:
+`make test` runs the tests of the measurements, netlists the leaf cells, draws the core and runs
+`signoff run` on `signoff/dipsha_core.toml` (the core's DRC, LVS and its own row) and on
+`signoff/dipsha.toml` (the whole circuit). The other targets record their results under `runs/`:
 
 | target | what it does |
 |---|---|
@@ -201,3 +213,8 @@ make test
 | `make mc` | 30 fixed-seed mismatch samples at ss, 1.62 V, -40 C, with the trimmed records (`runs/mc.csv`) |
 | `make step` | every bench at tt and ss_cold with 20 ps and 50 ps maximum step, with each run's CPU time (`runs/step.txt`) |
 | `make netlist` | xschem netlists of the leaf cells in `build/` |
+| `make layout` | the drawn core in `build/layout/` (GDS, and the flat extraction with merged fingers that the benches simulate), with the cells' areas |
+| `make picture` | `doc/dipsha_core.png` from the core's GDS |
+| `make pex` | the settle bench on the extracted core at every corner (`runs/pex.txt`) |
+| `make settlepoint` | a DC record of the benches' timing at every corner, and the first sample after release from which it stays within 0.05 LSB (`runs/settlepoint.txt`) |
+| `make crossings` | every whole-circuit bench once at the crossings of the ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 105 C, ff with high resistors and capacitors at 1.98 V and -40 C, ss with low ones at 1.62 V and 105 C), and the sine and settle benches with a 1.5 Vpp input at ff_cold (`runs/crossings.txt`) |
