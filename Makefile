@@ -17,7 +17,12 @@ STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
 all: netlist
 
-netlist: $(NETLISTS) build/stress_sine.sp
+netlist: $(NETLISTS) build/stress_sine.sp build/bench/dipsha_bias.spice
+
+# bias generator as a plain subcircuit for the core's own bench
+build/bench/dipsha_bias.spice: build/dipsha_bias.spice
+	@mkdir -p build/bench
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
 
 # sampler device-voltage monitor for the sine bench
 build/stress_sine.sp: build/dipsha_sampler.spice spice/dipsha.sp spice/dipsha_sha.sp dipsha/stress.py

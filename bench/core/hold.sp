@@ -38,7 +38,9 @@ izn 0 outn dc 0 ac {jn}
 
 xamp sxp sxn syp syn ap an ex ex_b ey ey_b cmc vbp vbpc vbnc vbn vdd 0 dipsha_amp
 xcmfb outp outn vcm vbref cmc c1 c1_b c2 c2_b vdd 0 dipsha_cmfb
+* bias from the project's bias generator, a schematic fixture of this bench
 xbias iref vbp vbpc vbnc vbn vbref vsum vdd 0 dipsha_bias
+.include ../../build/bench/dipsha_bias.spice
 
 * cmc floats on capacitors at DC: give it the switched-capacitor steady state through an
 * inductor that is open in ac
