@@ -106,13 +106,14 @@ def main(argv):
     nodes = sorted({node for pair in pairs for node in pair if node != "0"})
     with open(argv[1], "w") as out:
         out.write("* sampler device voltages, written by python3 -m dipsha.stress\n")
-        for node in nodes:
+        for node in sorted(set(nodes) | {"vdd"}):
             out.write(f".save {node}\n")
         out.write(".control\nlet vstress_v = 0\nset vstress_at = none\n")
         for (first, second), label in sorted(pairs.items()):
             out.write(f"let across = vecmax(abs({first} - {second}))\n")
             out.write(f"if across > vstress_v\n  let vstress_v = across\n  set vstress_at = {label}\nend\n")
-        out.write("print vstress_v\necho \"largest device voltage across $vstress_at\"\n.endc\n")
+        out.write("print vstress_v\necho \"largest device voltage across $vstress_at\"\n")
+        out.write("let vstress_margin_v = vecmin(v(vdd)) - vstress_v\nprint vstress_margin_v\n.endc\n")
     print(f"stress: {len(pairs)} device terminal pairs on {len(nodes)} nodes")
     return 0
 
