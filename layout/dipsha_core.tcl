@@ -47,6 +47,11 @@ proc tap {kind x0 y0 x1 y1} {
     }
 }
 
+proc netname {name layer x y} {
+    box values [q [expr {$x - 0.1}]] [q [expr {$y - 0.1}]] [q [expr {$x + 0.1}]] [q [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
 proc pin {name layer x y index} {
     box values [q [expr {$x - 0.1}]] [q [expr {$y - 0.1}]] [q [expr {$x + 0.1}]] [q [expr {$y + 0.1}]]
     label $name c $layer
@@ -304,6 +309,11 @@ proc amp {} {
     hwire m2 9.0 5.5 19.3
     riser -19.3 9.0 18.5
     riser 19.3 9.0 18.5
+
+    # name the tail and pair-source nets, which the loop bench probes
+    foreach {net x y} {t 0 7.5 csx -12 9.0 csy 12 9.0} {
+        netname $net m2 $x $y
+    }
 
     # draw the cascode sinks and the second stage
     foreach {name x} {Mncp -25 Mncn 25} {
