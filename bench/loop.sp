@@ -13,8 +13,8 @@ DIPSHA loop bench
 .param vm=0 im=0 cm=0 iprobe=0
 
 * hold levels of the nodes that float in hold, from the transient
-.param lsum=0.9 lcmc=0.9 ls3=2.7 ls1=2.7 ls2=2.7 lg3=2.7 lg1=2.7 lg2=2.7
-.param dsum=0 ds3=0 ds1=0 ds2=0 dg3=0 dg1=0 dg2=0
+.param vcsp=0 vcsn=0 vcms=0 ls3=2.7 ls1=2.7 ls2=2.7 lg3=2.7 lg1=2.7 lg2=2.7
+.param ds3=0 ds1=0 ds2=0 dg3=0 dg1=0 dg2=0
 
 .include ../spice/dipsha_sha.sp
 .include include/stimulus.sp
@@ -68,16 +68,20 @@ blbot lbot 0 v = v(vdd)/2
 xlbank lvoutp lvoutn lcapp lcapn lbotp lbotn lon loff lon loff loff lon lbot lbot lbot vdd 0 dipsha_nextstage
 xlidle lvoutp lvoutn licapp licapn libotp libotn loff lon lon loff lon loff lbot lbot lbot vdd 0 dipsha_nextstage
 
-* hold levels through 1 Gohm
+* summing nodes and cmc at the DC equivalent of their capacitors
+* The held channel's summing nodes and cmc sit on capacitors, so each gets the transient's
+* voltage across its capacitor (Cs, or the CMFB sense capacitors) in series with 1 GH, which is
+* open at the sweep. The DC loop is then closed as in hold. Pinning the summing nodes to their
+* levels instead put the outputs off by the transient's own tolerance times the open-loop gain.
+bsumdcp nlsump 0 v = v(lvoutp) - vcsp
+bsumdcn nlsumn 0 v = v(lvoutn) - vcsn
+bcmcdc nlcmc 0 v = (v(lvoutp) + v(lvoutn))/2 - vcms
+
+* other floating nodes at their hold levels through 1 Gohm
 * A 1 Tohm pin loses up to half a volt to the junction leakage of the pinned node (about 0.5 pA),
-* so the pins are 1 Gohm, a corner near 100 Hz with the 1 pF of Cs, a decade below the sweep.
-* Pins of 10 Mohm were tried and moved the outputs' operating point four times further from the
-* transient at tt. The pins of the channel that is not held are 1e18 ohm.
-* Each pair is passed as its mean and its difference. alterparam carries 6 digits, and 1 uV
-* between the summing nodes moves an open-loop output by 4.5 mV.
-vlsump nlsump 0 {lsum + dsum/2}
-vlsumn nlsumn 0 {lsum - dsum/2}
-vlcmc nlcmc 0 {lcmc}
+* so the pins are 1 Gohm. Pins of 10 Mohm were tried and moved the outputs' operating point four
+* times further from the transient at tt. The pins of the channel that is not held are 1e18 ohm.
+* Each pair is passed as its mean and its difference, since alterparam carries 6 digits.
 vls3p nls3p 0 {ls3 + ds3/2}
 vls3n nls3n 0 {ls3 - ds3/2}
 vls1p nls1p 0 {ls1 + ds1/2}
@@ -90,11 +94,13 @@ vlg1p nlg1p 0 {lg1 + dg1/2}
 vlg1n nlg1n 0 {lg1 - dg1/2}
 vlg2p nlg2p 0 {lg2 + dg2/2}
 vlg2n nlg2n 0 {lg2 - dg2/2}
-rpinsxp nlsump xac.sxp {holdy ? 1e18 : 1e9}
-rpinsxn nlsumn xac.sxn {holdy ? 1e18 : 1e9}
-rpinsyp nlsump xac.syp {holdy ? 1e9 : 1e18}
-rpinsyn nlsumn xac.syn {holdy ? 1e9 : 1e18}
-rpinlcmc nlcmc xac.cmc 1e9
+lpinsump nlsump nlsumpl 1e9
+lpinsumn nlsumn nlsumnl 1e9
+rpinsxp nlsumpl xac.sxp {holdy ? 1e18 : 1}
+rpinsxn nlsumnl xac.sxn {holdy ? 1e18 : 1}
+rpinsyp nlsumpl xac.syp {holdy ? 1 : 1e18}
+rpinsyn nlsumnl xac.syn {holdy ? 1 : 1e18}
+lpinlcmc nlcmc xac.cmc 1e9
 rpinls3xp nls3p xac.xsx.s3tp {holdy ? 1e18 : 1e9}
 rpinlg3xp nlg3p xac.xsx.s3gp {holdy ? 1e18 : 1e9}
 rpinls1yp nls1p xac.xsy.s1tp {holdy ? 1e18 : 1e9}
@@ -200,11 +206,12 @@ foreach channel 0 1
   else
     alterparam c1on=0
   end
-  let pinmean = (hsump + hsumn)/2
-  let pindiff = hsump - hsumn
-  alterparam lsum=$&pinmean
-  alterparam dsum=$&pindiff
-  alterparam lcmc=$&hcmc
+  let across = houtp - hsump
+  alterparam vcsp=$&across
+  let across = houtn - hsumn
+  alterparam vcsn=$&across
+  let across = (houtp + houtn)/2 - hcmc
+  alterparam vcms=$&across
   let pinmean = (ht3p + ht3n)/2
   let pindiff = ht3p - ht3n
   alterparam ls3=$&pinmean

@@ -150,38 +150,48 @@ work (corners and mismatch closed).
        boost capacitors never charge, and the common mode needs about 20 periods after release.
      - blocks pm_hold, pm_cm, settling at ss_hot
      - Every phase keeps running in reset; release loads the divider.
-     - Not yet.
+     - The clock generator's unit bench (``bench/unit/dipsha_clkgen.sp``) shows the phases
+       toggling in reset and X taking the first sample after release at every corner; the startup
+       bench at every corner and the loop bench at ss_hot.
    * - F2
      - vbref is pulled 0.2 V by each CMFB refresh and takes 400 ns to return.
      - degrades settling, pm_cm
      - Replica at about 40 uA with 1 pF, refresh capacitors of about 150 fF.
-     - Not yet.
+     - Done in ``dipsha_bias`` and ``dipsha_cmfb``; startup and settle at every corner.
    * - F3
      - The next-stage banks' 20 um bottom switches leave a 1.9 ns time constant, 2 mV of the
        3.3 mV settling error at ss_cold.
      - blocks settling
      - Bottom switches as strong as the top ones.
-     - Not yet.
+     - Transmission gates of 80 um a device in ``bench/include/nextstage.sp``; settle at ss_cold
+       (0.445 mV with only this change, schematic).
    * - F4
      - The tail and its steering switch keep 0.227 V at ss_cold and 0.20 V at ss_hot.
      - degrades settling
      - vsum about 60 mV higher.
-     - Not yet; row ``tail_headroom`` is open.
+     - The vsum replica resistor went from 13 to 17.9 kohm; row ``tail_headroom`` (loop bench,
+       every corner).
    * - F5
      - S3's turn-off cascode sees 2.06 V at tt and 2.18 V at ff_cold.
      - reliability
      - S3's turn-off sequenced.
-     - Not yet; ``vstress_v`` in the sine bench shows it.
+     - The plate is released through a transmission gate before a delayed pull-down acts, and a
+       keeper holds the cascode midpoint; the cascode is no longer the worst device. Row
+       ``vstress_margin`` (sine bench, every corner) stays open: S3's gate-to-drain voltage at
+       its turn-on, with the gate at the output plus vdd and the plate still at the sampled
+       input, reaches vdd plus the step between them.
    * - F6
      - The trim step at S2's gate is 8.1 ps at tt and 12.1 ps at ss_cold.
      - degrades skew_trim
      - Fixed RC with a switched capacitor bank ahead of a mid-threshold inverter.
-     - Not yet; the match bench prints both steps in every sample.
+     - The match bench prints both steps in every sample (10.1 ps at tt, 10.3 and 10.5 ps at
+       ss_cold without mismatch).
    * - F7
      - hx falls only 22 to 40 ps before hy rises, so the two S3 switches can overlap.
      - degrades settling, gain_diff
      - At least 0.1 ns between one S3 opening and the other closing.
-     - Not yet.
+     - A second slave latch drives f_b at the same depth as f; the clock generator's unit bench
+       prints the gap at every corner (0.17 ns at ff_cold to 0.42 ns at ss_hot).
    * - F8
      - tck = 16.6667 ns puts 31.00006 cycles in the 64-sample record, and the 1e-3 cycle
        tolerance accepts records whose leakage caps SNDR at 55 dB.
@@ -193,12 +203,16 @@ work (corners and mismatch closed).
        missing.
      - degrades loop_op, hides pm_hold
      - Each pinned pair's difference as its own parameter; a failing figure instead of a void run.
-     - Not yet.
+     - The crossing is found on the vectors and a missing one prints -1000 deg. The pinned
+       differences alone still left the outputs tens of mV off, since the transient's tolerance
+       on the summing nodes is multiplied by the open-loop gain; the held channel's summing nodes
+       and cmc now get the DC equivalent of their capacitors through 1 GH. Row ``loop_op``.
    * - F10
      - The startup record ends too early and can pass a drifting circuit.
      - degrades startup
      - Final value from a tail that drifts less than 0.1 LSB over 16 samples.
-     - Not yet.
+     - ``dipsha/post.py`` (``settled_from``); ``tests/test_match.py`` has a 20 mV tail with a
+       1 us time constant, which must fail.
    * - F11
      - 11 of 20 deliberate changes to the extractors left every test passing.
      - degrades every extracted figure
@@ -224,14 +238,18 @@ work (corners and mismatch closed).
        third harmonic at -67.3 dBc.
      - degrades func margin
      - S1's tracking at ss_cold.
-     - Not yet.
+     - The sampler's unit bench reads -87 dBc of third harmonic at ss_cold, the whole circuit
+       about -67 dBc; the sine row at ss_cold holds with 10 dB of margin. Tying S1's bulk to its
+       plate and sequencing its turn-off did not help the whole circuit and were not kept
+       (``doc/failures.md``).
    * - R15
      - A record that starts 1 LSB off moves the 16-sample fit by up to 5.8 ps and 0.1 %.
      - degrades gain_diff, skew, skew_trim
      - Records start at the sixteenth sample after release or later, where a DC run is within
        0.05 LSB.
-     - In part: every record now starts at the sixteenth sample after one warm-up period. The DC
-       run of each bench's timing is not yet made.
+     - Every record starts at the sixteenth sample after one warm-up period; ``make settlepoint``
+       records where a DC record of that timing stays within 0.05 LSB at each corner
+       (``runs/settlepoint.txt``).
    * - R16
      - skew_trim as first worded reads 8.5 ps for an untrimmed 2 ps with a 10.5 ps step.
      - blocks skew_trim
@@ -241,7 +259,8 @@ work (corners and mismatch closed).
      - Release while X tracks makes a runt on S2x and can close S3x while S3y holds.
      - degrades the release sequence
      - The pending load disables X's sampling gate ahead of that edge.
-     - Not yet.
+     - The clock generator's unit bench releases reset 2.05 ns before a falling edge while X
+       tracks, at every corner: no runt on S2x and no S3x closing while S3y holds.
    * - R18
      - 30 minutes at 6.1 busy cores holds about 11,000 core-seconds, and a paused reference of
        every hold costs 55 % of the tenfold one.
