@@ -13,7 +13,8 @@ DIPSHA loop bench
 .param vm=0 im=0 cm=0 iprobe=0
 
 * hold levels of the nodes that float in hold, from the transient
-.param vcsp=0 vcsn=0 vcms=0 ls3=2.7 ls1=2.7 ls2=2.7 lg3=2.7 lg1=2.7 lg2=2.7
+.param pinon=0 vcsp=0 vcsn=0 vcms=0 nsoutp=0.9 nsoutn=0.9 nscmc=0.9 nssump=1 nssumn=1
+.param ls3=2.7 ls1=2.7 ls2=2.7 lg3=2.7 lg1=2.7 lg2=2.7
 .param ds3=0 ds1=0 ds2=0 dg3=0 dg1=0 dg2=0
 
 .include ../spice/dipsha_sha.sp
@@ -73,9 +74,13 @@ xlidle lvoutp lvoutn licapp licapn libotp libotn loff lon lon loff lon loff lbot
 * voltage across its capacitor (Cs, or the CMFB sense capacitors) in series with 1 GH, which is
 * open at the sweep. The DC loop is then closed as in hold. Pinning the summing nodes to their
 * levels instead put the outputs off by the transient's own tolerance times the open-loop gain.
-bsumdcp nlsump 0 v = v(lvoutp) - vcsp
-bsumdcn nlsumn 0 v = v(lvoutn) - vcsn
-bcmcdc nlcmc 0 v = (v(lvoutp) + v(lvoutn))/2 - vcms
+* start the operating point at the transient's levels
+.nodeset v(lvoutp)={nsoutp} v(lvoutn)={nsoutn} v(laoutp)={nsoutp} v(laoutn)={nsoutn} v(xac.cmc)={nscmc}
+.nodeset v(nlsumpl)={nssump} v(nlsumnl)={nssumn}
+* During the clocked transient (pinon = 0) they rest at fixed levels.
+bsumdcp nlsump 0 v = pinon ? v(lvoutp) - vcsp : nssump
+bsumdcn nlsumn 0 v = pinon ? v(lvoutn) - vcsn : nssumn
+bcmcdc nlcmc 0 v = pinon ? (v(lvoutp) + v(lvoutn))/2 - vcms : nscmc
 
 * other floating nodes at their hold levels through 1 Gohm
 * A 1 Tohm pin loses up to half a volt to the junction leakage of the pinned node (about 0.5 pA),
@@ -206,6 +211,12 @@ foreach channel 0 1
   else
     alterparam c1on=0
   end
+  alterparam pinon=1
+  alterparam nsoutp=$&houtp
+  alterparam nsoutn=$&houtn
+  alterparam nscmc=$&hcmc
+  alterparam nssump=$&hsump
+  alterparam nssumn=$&hsumn
   let across = houtp - hsump
   alterparam vcsp=$&across
   let across = houtn - hsumn

@@ -361,8 +361,8 @@ proc amp {} {
     rect nwell -50.8 36.4 50.8 62.6
 
     # place the compensation capacitors
-    device Ccp sky130_fd_pr__cap_mim_m3_1 -38 -12 {w 19 l 19}
-    device Ccn sky130_fd_pr__cap_mim_m3_1 38 -12 {w 19 l 19}
+    device Ccp sky130_fd_pr__cap_mim_m3_1 -38 -12 {w 19.8 l 19.8}
+    device Ccn sky130_fd_pr__cap_mim_m3_1 38 -12 {w 19.8 l 19.8}
 
     # route each side of the mirrored nets
     foreach s {-1 1} {

@@ -204,8 +204,8 @@ N 1340 -170 1340 300 {}
 N 1340 300 1320 300 {}
 N 960 -170 960 100 {}
 N 960 100 920 100 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 60 0 0 {name=Ccp model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 60 0 0 {name=Ccn model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 60 0 0 {name=Ccp model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 60 0 0 {name=Ccn model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 N -880 0 -1000 0 {}
 N -1000 0 -1100 0 {}
 N -1100 0 -1100 30 {}
@@ -216,7 +216,7 @@ N 1000 0 1100 0 {}
 N 1100 0 1100 30 {}
 N 1100 90 1100 150 {}
 N 1100 150 1280 150 {}
-T {Cc 0.74 pF into the cascode source:
+T {Cc 0.80 pF into the cascode source:
 0.5 pF minimum for noise, tail/Cc
 slews 1.2 V in under 3 ns} -1240 190 0 0 0.2 0.2 {}
 C {lab_wire.sym} -700 -360 0 0 {name=l57 lab=fp}
