@@ -27,6 +27,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | DC gain 63 dB | Sinks and folding PMOS in triode with the first cascode bias guesses | Cascode node set to 0.27 V and folding node to vdd - 0.33 V from triode-stack replicas; gain 79 dB |
 | Output common mode 51 mV off | vbref replica widened, which raised vbref | Replica narrowed to W = 1.7 um; within 5 mV at every corner tried |
 | Unit bench AC loop open | ngspice's `sw` switch is open in AC analysis | AC-only resistors beside the switches closed at t = 0 |
+| Phase margin in hold 59.1 deg at ff_cold on the extracted core (63.4 deg on the schematic of the first cut) | The drawn core's wiring adds capacitance at the first-stage outputs and the cascode sources, about 3 deg at every corner | Cc from 0.74 to 0.80 pF (19.8 um square): 63.4 deg at ff_cold; the settling error at ss_cold went from 0.433 to 0.425 mV |
 | Tail and steering switch 0.169 V at ss_cold, under 0.25 V | vsum from a pair replica on 13 kohm left the tail in triode with the common mode settled | Replica resistor 16 kohm: 0.249 V; then 17.9 kohm: 0.271 V at ss_cold (loop, schematic) |
 | Unit bench outputs at 1.6 V with cmc held through 1 Tohm | CMFB switch leakage beat the 1 Tohm | cmc gets its switched-capacitor steady state at DC through a 1 GH inductor in that unit bench |
 
@@ -64,6 +65,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Settling error 1.89 mV at ss_cold | The next-stage banks' 20 um NMOS bottom-plate switches passing vdd/2 left a 1.9 ns time constant | Transmission gates of 80 um NMOS and 80 um PMOS, as strong as the top switches: 0.445 mV (settle at ss_cold, schematic) |
 | Channel gain difference up to 0.312 % in the mismatch runs | The banks' residue differed between the channels under mismatch | The same stronger bottom switches: 0.0156 % worst of four runs at ss_cold |
 | Loop run voided at ss_hot when no crossing was found | A `meas` that fails and that other lines use voids the run under signoff | The crossing is found on the vectors and a missing one prints a margin of -1000 deg |
+| Loop bench outputs 7 to 23 mV from the transient's levels (`loop_op`) | The pinned summing-node levels passed through alterparam's 6 digits | Each pinned pair passed as its mean and its difference: still 11 mV at tt, all of it common mode, and up to 146 mV at ss_hot before the reset kept every phase running |
+| Loop bench outputs still 14 to 41 mV off after the pairs were passed exactly, worse on the extracted core | The transient holds the summing nodes only to its own tolerance (reltol 1e-4 of about 1.1 V), and the open-loop gain of about 80 dB multiplies that at the outputs | The held channel's summing nodes and cmc get the DC equivalent of their capacitors (the transient's voltage across them, in series with 1 GH) and the DC loop closes as in hold: 0.3 to 3.8 mV |
+| Loop bench's transient had no operating point at ff_cold with those capacitor equivalents in place (gmin and source stepping failed, the run went on for 14 CPU minutes) | The loop instance's summing nodes followed its outputs through the equivalents during the clocked transient too | The equivalents rest at fixed levels during the transient and take over for the loop analysis |
 | Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench keeps a 20 ps step |
 
 ## Whole circuit
