@@ -18,6 +18,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | The upper pull-down device saw 2.0 V with the delayed device at the bottom of the stack | The stack midpoint was coupled 0.2 V below ground while the phase device turned off | Delayed device placed at the cascode midpoint, phase device below it |
 | The same sequencing on S1 cut the whole-circuit SNDR at tt from 80.1 to 72.9 dB (third harmonic) | Not isolated: the one-channel unit bench read the same HD3 with and without it (-89.8 and -90.4 dBc at tt) | S1 kept in its first form |
 
+| S3's gate-to-drain voltage reaches 2.35 V at tt, 2.16 V at ss_hot and 2.44 V at ff_cold in the whole-circuit sine once its cascode was mended | S3's gate is bootstrapped from the output side, so as S3 closes the gate sits near the output plus vdd while the Cs plate still holds the sampled input, up to 0.6 V away | Open: the boost must come from the lower of S3's two terminals, or the plate must be set to the output level before S3 closes |
+
 ## Amplifier, CMFB and bias
 
 | failure | cause | fix |
