@@ -23,47 +23,58 @@ sharing (Sections II and III, Fig. 4, 7 and 9 of that paper), to SKY130.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire
-loads), in the `signoff run signoff/dipsha.toml` that `.ci/run` made on a fresh clone of commit
-199020f on 2026-12-21 (wall time 2591 s), unless its row names another run. Corners: tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C). No figure comes
-from an extracted layout or from the model yet, and no noise is included (devices are silent in
-transient).
+Every figure below is from the `signoff run signoff/dipsha.toml` that `.ci/run` made on a fresh
+clone of commit bab5b33 on 2026-12-21, unless its row names another run. The amplifier and the
+CMFB are simulated from their extracted layout (flat Magic extraction, every capacitance, fingers
+merged), the samplers, bias generator and clock generator from their schematics with estimated
+wire loads. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
+(1.98 V, -40 C). No figure comes from the model yet, and no noise is included (devices are silent
+in transient).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR, 64-sample sine at 29.0625 MHz, fs/2 tone excluded | at least 57 dB | 80.6 | 60.3 | 74.9 | 81.0 | met |
-| SFDR, same record | (reported) | 80.8 | 60.4 | 75.1 | 83.0 | |
-| supply power | at most 14 mW at tt | 5.42 | 4.34 | 4.86 | 5.97 | met |
-| settling error, alternating 1.2 V steps | at most 0.59 mV | 0.042 | 1.89 | 0.230 | 0.014 | open |
-| phase margin in hold, worst of X and Y | at least 60 deg | 69.2 | 77.3 | no value | 63.4 | open |
-| common-mode phase margin in hold | at least 60 deg | 95.2 | 97.7 | no crossing | 96.2 | open |
-| start-up from the end of a 200 ns ramp | at most 1000 ns | 91.7 | 158.4 | 91.7 | 91.7 | met |
-| largest device voltage of the bootstrapped switches (`vstress_v`) | at most vdd | 2.11 | 1.79 | 2.04 | 2.26 | open |
-| S3 resistance in hold | at most 150 ohm at ss_cold | 115 | 121 | 1660 (voided run) | 77 | met |
+| SNDR, 64-sample sine at 29.0625 MHz, fs/2 tone excluded | at least 57 dB | 80.8 | 67.2 | 75.3 | 82.2 | met |
+| SFDR, same record | (reported) | 82.8 | 67.7 | 78.4 | 84.7 | |
+| supply power | at most 14 mW at tt | 5.52 | 4.43 | 4.95 | 6.09 | met |
+| settling error, alternating 1.2 V steps, extracted core | at most 0.59 mV | 0.085 | 0.425 | 0.247 | 0.170 | met |
+| phase margin in hold, worst of X and Y | at least 60 deg | 67.4 | 73.6 | 69.8 | 63.4 | met |
+| common-mode phase margin in hold | at least 60 deg | 91.4 | 90.1 | 90.2 | 93.6 | met |
+| start-up from the end of a 200 ns ramp | at most 1000 ns | 58.4 | 108.4 | 75.1 | 58.4 | met |
+| loop bench operating point from the transient's outputs | at most 5 mV | 0.58 | 0.30 | 3.89 | 0.32 | met |
+| tail and steering switch headroom in hold | at least 0.25 V | 0.290 | 0.284 | 0.334 | 0.266 | met |
+| next-stage load switch in hold | at most 150 ohm | 33 | 137 | 108 | 14 | met |
+| vdd less the largest device voltage of the bootstrapped switches | at least 0 V | -0.55 | -0.17 | -0.54 | -0.46 | open |
+| S3 resistance in hold (printed) | at most 150 ohm at ss_cold | 119 | 127 | 292 | 79 | met at ss_cold |
 
-At ss_hot the loop run prints 56.5 deg, no common-mode crossing and 1660 ohm for S3, and signoff
-voids it because the missing crossing leaves its measures empty. The settling error at ss_hot was 21.0 mV in the
-first sign-off, against a reference with the clock slowed tenfold and a record from the sixth
-sample. With the paused reference and the record from the sixteenth sample it reads 0.230 mV.
-The reset still stops every phase (F1 in `doc/design_review.rst`), and no DC run has yet shown
-where the held values of each bench settle within 0.05 LSB at each corner.
+The device-voltage row is the one transistor row still open. S3's gate is bootstrapped from the
+output side, so as S3 closes its gate sits near the output plus vdd while the sampling capacitor's
+plate still holds the sampled input, and its gate-to-drain voltage reaches vdd plus that step
+(`doc/failures.md`). At ss_cold the worst device is S1's cascode.
 
-Matching, 30 fixed-seed mismatch runs at ss_cold:
+Matching, 30 fixed-seed mismatch runs at ss_cold, in the same CI run:
 
 | row | limit | worst of 30 | status |
 |---|---|---|---|
-| channel offset difference | at most 6 mV (stretch 3 mV) | 3.13 mV | met (stretch missed in 2 runs) |
-| channel gain difference | at most 0.1 % | 0.312 % | open, 15 runs over |
-| sampling skew, trim pins low | at most 15 ps | 9.37 ps | met |
-| sampling skew at the best trim setting | at most 6 ps | 5.56 ps | met |
-| trim step at S2's gate | 9 to 12 ps | 11.03 to 12.04 ps | open, over 12 ps in 1 run |
+| channel offset difference | at most 6 mV (stretch 3 mV) | 2.85 mV | met, stretch met too |
+| channel gain difference | at most 0.1 % | 0.028 % | met |
+| sampling skew, trim pins low | at most 15 ps | 10.39 ps | met |
+| sampling skew at the best trim setting | at most 6 ps | 4.92 ps | met |
+| trim step at S2's gate | 9 to 12 ps | 9.93 to 10.93 ps | met (10.13 and 10.14 ps at tt without mismatch, signoff sim of the match bench on 2026-12-21) |
 
-`make typ FIN=29.0625MHz` (`runs/typ.txt`, schematic, tt, on 2026-12-21) printed 80.6 dB SNDR and
-5.42 mW, the same as the sign-off's sine run at tt, since the bench clock is exactly 1/60 MHz and
-29.0625 MHz is exactly 31/64 of the sample rate. The rows that are not met yet, and the parts not
-built yet (the model, the control logic, the drawn core), are listed with their reasons in
-`signoff/pending`.
+The core alone (`signoff run signoff/dipsha_core.toml` in the same CI run) has no DRC error and an
+LVS match for both cells, and its own row, the hold-mode phase margin of the drawn amplifier with
+kit capacitors as its flip-around network, reads 64.5 deg at worst (ff_cold). The planted layout
+fault (a missing via on the cascode drains) fails LVS, and the planted sampler fault (S2 of one
+side reset to ground) fails the typical sine row.
+
+`make settlepoint` (`runs/settlepoint.txt`, extracted core, 2026-12-21) shows the DC record of the
+benches' timing within 0.05 LSB from sample 9 (tt, ss_cold), 10 (ff_cold) and 13 (ss_hot) after
+release, so every record, which starts at sample 16, starts settled. `make pex`
+(`runs/pex.txt`) gives the same settling figures as the CI run. `make crossings`
+(`runs/crossings.txt`) ran every bench once at the four crossings of the ranges; seven of its 22
+runs timed out while a CI run shared the machine and are listed in `signoff/pending`. The rows not
+met yet, and the parts not built yet (the model, the control logic), are listed with their
+reasons in `signoff/pending`.
 
 ## Pins
 
@@ -151,19 +162,22 @@ fit, start-up time, trim decision) are Python in `dipsha/`, with known-answer te
 
 ### CPU time
 
-The table gives each bench's CPU time at one corner from `make step` (`runs/step.txt`), where
-eight runs share the eight cores as they do in a sign-off, and the runs that a sign-off makes of
-it. The sign-off of the first circuit took 32,000 core-seconds and 88 minutes; its sine run took
-966 s, settle 901 s, loop 369 s and match 636 s a sample.
+The table gives each bench's CPU time at one corner on the circuit of this sign-off (extracted
+core), from `signoff sim` runs of 2026-12-21 made eight at a time, as a sign-off shares the cores.
+The loop figure is from a run that stopped after its transient and first operating point, so its AC sweeps are not counted.
+The first circuit's sign-off took 32,000 core-seconds and 88 minutes; the previous one took about
+15,700 core-seconds (sine 658 s, settle 403 s, loop 296 s, startup 353 s, match 275 s a sample).
+The clock generator now has 208 transistors and the banks' bottom switches are transmission gates,
+which together cost about 30 % more a run.
 
 | bench | maximum step | CPU seconds a run | runs a sign-off | CPU seconds a sign-off |
 |---|---|---|---|---|
-| `sine` | 50 ps | 658 (tt) | 4 corners, and the planted fault at tt | 3,290 |
-| `settle` | 50 ps | 403 (tt) | 4 | 1,610 |
-| `loop` | 20 ps | 296 (tt) | 4 | 1,180 |
-| `startup` | 50 ps | 353 (tt) | 4 | 1,410 |
-| `match` | 50 ps | 275 (ss_cold, one sample) | 30 | 8,250 |
-| total | | | | 15,740 |
+| `sine` | 50 ps | 861 (tt) | 4 corners, and the planted fault at tt | 4,300 |
+| `settle` | 50 ps | 506 (tt) | 4 | 2,020 |
+| `loop` | 20 ps | 339 (tt) | 4 | 1,360 |
+| `startup` | 50 ps | 507 (tt) | 4 | 2,030 |
+| `match` | 50 ps | 364 (ss_cold, one sample) | 30 | 10,920 |
+| total | | | | 20,630 |
 
 A 50 ps step is used where every figure at tt and ss_cold stays within a tenth of its margin of
 the 20 ps figure. The loop bench keeps 20 ps, because at 50 ps its operating point for channel Y
