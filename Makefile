@@ -122,10 +122,11 @@ step: netlist layout
 # table of the step runs, failures too
 step-table:
 	@mkdir -p runs
-	@{ echo "# make step, table of $(STAMP), schematic: figures at 20 ps and 50 ps maximum step, CPU seconds and end of each run"; \
+	@{ echo "# make step, table of $(STAMP): figures at 20 ps and 50 ps maximum step, CPU seconds, end of each run and the cells it simulated from their schematic (the others extracted)"; \
 	  for run in $(ALL_STEP_RUNS); do for tmax in 20p 50p; do \
 	    line=$$(grep -E "^$${run%%.*} $${run#*.}( tmax=$$tmax)?: " build/step/$$run.$$tmax.log || echo "$${run%%.*} $${run#*.}: no figures, see build/step/$$run.$$tmax.log"); \
-	    echo "$$tmax $$line $$(grep -o 'cpu_s=.*' build/step/$$run.$$tmax.time 2>/dev/null) run_at=$$(date -u -r build/step/$$run.$$tmax.log +%Y-%m-%dT%H:%MZ)" | \
+	    cells=$$(sed -n 's/^Not a sign-off. Schematic of \([^;]*\);.*/\1/p' build/step/$$run.$$tmax.log | tr -d ' '); \
+	    echo "$$tmax $$line $$(grep -o 'cpu_s=.*' build/step/$$run.$$tmax.time 2>/dev/null) run_at=$$(date -u -r build/step/$$run.$$tmax.log +%Y-%m-%dT%H:%MZ) schematic=$${cells:-unknown}" | \
 	      sed -E 's/ (h[a-z0-9]+|ugf|phugf)=[^,]*,//g'; \
 	  done; done; } > runs/step.txt
 	@cat runs/step.txt

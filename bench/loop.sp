@@ -1,9 +1,10 @@
 DIPSHA loop bench
 * loop gain in hold, broken at the amplifier outputs, for channel X and channel Y
 
-* At a 50 ps step the hold levels moved enough at ss_cold that the loop instance's operating
-* point for channel Y did not converge (make step), so this bench keeps 20 ps.
-.param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=20p
+* 50 ps step: with the boost capacitors' DC equivalents every figure at tt and ss_cold agrees with
+* the 20 ps run within a tenth of its margin (pm 73.594 against 73.614 deg, load switch 136.40
+* against 136.52 ohm at ss_cold), at three quarters of the CPU time.
+.param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=50p
 .param ain=0 fin=1meg phin=0 asq=0 vdc=0
 .param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0
 .param first=0 count=8
@@ -14,8 +15,8 @@ DIPSHA loop bench
 
 * hold levels of the nodes that float in hold, from the transient
 .param pinon=0 vcsp=0 vcsn=0 vcms=0 nsoutp=0.9 nsoutn=0.9 nscmc=0.9 nssump=1 nssumn=1
-.param ls3=2.7 ls1=2.7 ls2=2.7 lg3=2.7 lg1=2.7 lg2=2.7
-.param ds3=0 ds1=0 ds2=0 dg3=0 dg1=0 dg2=0
+.param cb3=1.8 cb1=1.8 cb2=1.8 lg3=2.7 lg1=2.7 lg2=2.7
+.param db3=0 db1=0 db2=0 dg3=0 dg1=0 dg2=0
 
 .include ../spice/dipsha_sha.sp
 .include include/stimulus.sp
@@ -69,30 +70,26 @@ blbot lbot 0 v = v(vdd)/2
 xlbank lvoutp lvoutn lcapp lcapn lbotp lbotn lon loff lon loff loff lon lbot lbot lbot vdd 0 dipsha_nextstage
 xlidle lvoutp lvoutn licapp licapn libotp libotn loff lon lon loff lon loff lbot lbot lbot vdd 0 dipsha_nextstage
 
+* start the operating point at the transient's levels
+.nodeset v(lvoutp)={nsoutp} v(lvoutn)={nsoutn} v(laoutp)={nsoutp} v(laoutn)={nsoutn} v(xac.cmc)={nscmc}
+.nodeset v(nlsumpl)={nssump} v(nlsumnl)={nssumn}
+
 * summing nodes and cmc at the DC equivalent of their capacitors
 * The held channel's summing nodes and cmc sit on capacitors, so each gets the transient's
 * voltage across its capacitor (Cs, or the CMFB sense capacitors) in series with 1 GH, which is
 * open at the sweep. The DC loop is then closed as in hold. Pinning the summing nodes to their
 * levels instead put the outputs off by the transient's own tolerance times the open-loop gain.
-* start the operating point at the transient's levels
-.nodeset v(lvoutp)={nsoutp} v(lvoutn)={nsoutn} v(laoutp)={nsoutp} v(laoutn)={nsoutn} v(xac.cmc)={nscmc}
-.nodeset v(nlsumpl)={nssump} v(nlsumnl)={nssumn}
 * During the clocked transient (pinon = 0) they rest at fixed levels.
 bsumdcp nlsump 0 v = pinon ? v(lvoutp) - vcsp : nssump
 bsumdcn nlsumn 0 v = pinon ? v(lvoutn) - vcsn : nssumn
 bcmcdc nlcmc 0 v = pinon ? (v(lvoutp) + v(lvoutn))/2 - vcms : nscmc
 
-* other floating nodes at their hold levels through 1 Gohm
-* A 1 Tohm pin loses up to half a volt to the junction leakage of the pinned node (about 0.5 pA),
-* so the pins are 1 Gohm. Pins of 10 Mohm were tried and moved the outputs' operating point four
-* times further from the transient at tt. The pins of the channel that is not held are 1e18 ohm.
-* Each pair is passed as its mean and its difference, since alterparam carries 6 digits.
-vls3p nls3p 0 {ls3 + ds3/2}
-vls3n nls3n 0 {ls3 - ds3/2}
-vls1p nls1p 0 {ls1 + ds1/2}
-vls1n nls1n 0 {ls1 - ds1/2}
-vls2p nls2p 0 {ls2 + ds2/2}
-vls2n nls2n 0 {ls2 - ds2/2}
+* gates of the on switches at their hold levels through 1 Gohm
+* Each gate also reaches its boost capacitor's top plate through the on top device, so the pin
+* only starts the operating point. A 1 Tohm pin loses up to half a volt to junction leakage
+* (about 0.5 pA), and pins of 10 Mohm moved the outputs' operating point four times further from
+* the transient at tt. The pins of the switches of the other phase are 1e18 ohm. Each pair is
+* passed as its mean and its difference, since alterparam carries 6 digits.
 vlg3p nlg3p 0 {lg3 + dg3/2}
 vlg3n nlg3n 0 {lg3 - dg3/2}
 vlg1p nlg1p 0 {lg1 + dg1/2}
@@ -106,30 +103,50 @@ rpinsxn nlsumnl xac.sxn {holdy ? 1e18 : 1}
 rpinsyp nlsumpl xac.syp {holdy ? 1 : 1e18}
 rpinsyn nlsumnl xac.syn {holdy ? 1 : 1e18}
 lpinlcmc nlcmc xac.cmc 1e9
-rpinls3xp nls3p xac.xsx.s3tp {holdy ? 1e18 : 1e9}
 rpinlg3xp nlg3p xac.xsx.s3gp {holdy ? 1e18 : 1e9}
-rpinls1yp nls1p xac.xsy.s1tp {holdy ? 1e18 : 1e9}
 rpinlg1yp nlg1p xac.xsy.s1gp {holdy ? 1e18 : 1e9}
-rpinls2yp nls2p xac.xsy.s2tp {holdy ? 1e18 : 1e9}
 rpinlg2yp nlg2p xac.xsy.s2gp {holdy ? 1e18 : 1e9}
-rpinls3xn nls3n xac.xsx.s3tn {holdy ? 1e18 : 1e9}
 rpinlg3xn nlg3n xac.xsx.s3gn {holdy ? 1e18 : 1e9}
-rpinls1yn nls1n xac.xsy.s1tn {holdy ? 1e18 : 1e9}
 rpinlg1yn nlg1n xac.xsy.s1gn {holdy ? 1e18 : 1e9}
-rpinls2yn nls2n xac.xsy.s2tn {holdy ? 1e18 : 1e9}
 rpinlg2yn nlg2n xac.xsy.s2gn {holdy ? 1e18 : 1e9}
-rpinls3yp nls3p xac.xsy.s3tp {holdy ? 1e9 : 1e18}
 rpinlg3yp nlg3p xac.xsy.s3gp {holdy ? 1e9 : 1e18}
-rpinls1xp nls1p xac.xsx.s1tp {holdy ? 1e9 : 1e18}
 rpinlg1xp nlg1p xac.xsx.s1gp {holdy ? 1e9 : 1e18}
-rpinls2xp nls2p xac.xsx.s2tp {holdy ? 1e9 : 1e18}
 rpinlg2xp nlg2p xac.xsx.s2gp {holdy ? 1e9 : 1e18}
-rpinls3yn nls3n xac.xsy.s3tn {holdy ? 1e9 : 1e18}
 rpinlg3yn nlg3n xac.xsy.s3gn {holdy ? 1e9 : 1e18}
-rpinls1xn nls1n xac.xsx.s1tn {holdy ? 1e9 : 1e18}
 rpinlg1xn nlg1n xac.xsx.s1gn {holdy ? 1e9 : 1e18}
-rpinls2xn nls2n xac.xsx.s2tn {holdy ? 1e9 : 1e18}
 rpinlg2xn nlg2n xac.xsx.s2gn {holdy ? 1e9 : 1e18}
+
+* boost capacitors of the on switches at the DC equivalent of their capacitors
+* Each top plate gets the transient's voltage across its boost capacitor (top plate less bottom
+* plate) in series with 1 GH from its bottom plate, which the switch's input device drives, so
+* the junction leakage of the top plate's n-well cannot pull it off its level. A 1 Gohm pin to a
+* fixed level lost about a volt there at ff, 1.62 V, 105 C. One source and inductor serve the
+* two channels' switches, as for the summing nodes, so that no node hangs on the inductor alone;
+* the switches of the other phase are left open through 1e18 ohm.
+bcb3p ncb3p 0 v = (holdy ? v(xac.xsy.s3bp) : v(xac.xsx.s3bp)) + cb3 + db3/2
+lcb3p ncb3p ncb3pl 1e9
+rcb3px ncb3pl xac.xsx.s3tp {holdy ? 1e18 : 1}
+rcb3py ncb3pl xac.xsy.s3tp {holdy ? 1 : 1e18}
+bcb3n ncb3n 0 v = (holdy ? v(xac.xsy.s3bn) : v(xac.xsx.s3bn)) + cb3 - db3/2
+lcb3n ncb3n ncb3nl 1e9
+rcb3nx ncb3nl xac.xsx.s3tn {holdy ? 1e18 : 1}
+rcb3ny ncb3nl xac.xsy.s3tn {holdy ? 1 : 1e18}
+bcb1p ncb1p 0 v = (holdy ? v(xac.xsx.s1bp) : v(xac.xsy.s1bp)) + cb1 + db1/2
+lcb1p ncb1p ncb1pl 1e9
+rcb1px ncb1pl xac.xsx.s1tp {holdy ? 1 : 1e18}
+rcb1py ncb1pl xac.xsy.s1tp {holdy ? 1e18 : 1}
+bcb1n ncb1n 0 v = (holdy ? v(xac.xsx.s1bn) : v(xac.xsy.s1bn)) + cb1 - db1/2
+lcb1n ncb1n ncb1nl 1e9
+rcb1nx ncb1nl xac.xsx.s1tn {holdy ? 1 : 1e18}
+rcb1ny ncb1nl xac.xsy.s1tn {holdy ? 1e18 : 1}
+bcb2p ncb2p 0 v = (holdy ? v(xac.xsx.s2bp) : v(xac.xsy.s2bp)) + cb2 + db2/2
+lcb2p ncb2p ncb2pl 1e9
+rcb2px ncb2pl xac.xsx.s2tp {holdy ? 1 : 1e18}
+rcb2py ncb2pl xac.xsy.s2tp {holdy ? 1e18 : 1}
+bcb2n ncb2n 0 v = (holdy ? v(xac.xsx.s2bn) : v(xac.xsy.s2bn)) + cb2 - db2/2
+lcb2n ncb2n ncb2nl 1e9
+rcb2nx ncb2nl xac.xsx.s2tn {holdy ? 1 : 1e18}
+rcb2ny ncb2nl xac.xsy.s2tn {holdy ? 1e18 : 1}
 
 * S3 resistance probe into the held channel's input plate, load switch probe into the bank
 iprobx 0 xac.xsx.ap dc 0 ac {iprobe*(1 - holdy)}
@@ -146,14 +163,20 @@ set tranplot = $curplot
 set dottv = ".tv"
 set sfx3tp = ".s3tp"
 set sfx3tn = ".s3tn"
+set sfx3bp = ".s3bp"
+set sfx3bn = ".s3bn"
 set sfx3gp = ".s3gp"
 set sfx3gn = ".s3gn"
 set sfx1tp = ".s1tp"
 set sfx1tn = ".s1tn"
+set sfx1bp = ".s1bp"
+set sfx1bn = ".s1bn"
 set sfx1gp = ".s1gp"
 set sfx1gn = ".s1gn"
 set sfx2tp = ".s2tp"
 set sfx2tn = ".s2tn"
+set sfx2bp = ".s2bp"
+set sfx2bn = ".s2bn"
 set sfx2gp = ".s2gp"
 set sfx2gn = ".s2gn"
 let vdd0 = v(vdd)[0]
@@ -189,14 +212,20 @@ foreach channel 0 1
   meas tran hsumn find v($tsumn) at=$&tread
   meas tran ht3p find v($theld$sfx3tp) at=$&tread
   meas tran ht3n find v($theld$sfx3tn) at=$&tread
+  meas tran hb3p find v($theld$sfx3bp) at=$&tread
+  meas tran hb3n find v($theld$sfx3bn) at=$&tread
   meas tran hg3p find v($theld$sfx3gp) at=$&tread
   meas tran hg3n find v($theld$sfx3gn) at=$&tread
   meas tran ht1p find v($tother$sfx1tp) at=$&tread
   meas tran ht1n find v($tother$sfx1tn) at=$&tread
+  meas tran hb1p find v($tother$sfx1bp) at=$&tread
+  meas tran hb1n find v($tother$sfx1bn) at=$&tread
   meas tran hg1p find v($tother$sfx1gp) at=$&tread
   meas tran hg1n find v($tother$sfx1gn) at=$&tread
   meas tran ht2p find v($tother$sfx2tp) at=$&tread
   meas tran ht2n find v($tother$sfx2tn) at=$&tread
+  meas tran hb2p find v($tother$sfx2bp) at=$&tread
+  meas tran hb2n find v($tother$sfx2bn) at=$&tread
   meas tran hg2p find v($tother$sfx2gp) at=$&tread
   meas tran hg2n find v($tother$sfx2gn) at=$&tread
   meas tran hcmc find v(xdut.xsignal.cmc) at=$&tread
@@ -223,26 +252,26 @@ foreach channel 0 1
   alterparam vcsn=$&across
   let across = (houtp + houtn)/2 - hcmc
   alterparam vcms=$&across
-  let pinmean = (ht3p + ht3n)/2
-  let pindiff = ht3p - ht3n
-  alterparam ls3=$&pinmean
-  alterparam ds3=$&pindiff
+  let pinmean = (ht3p - hb3p + ht3n - hb3n)/2
+  let pindiff = (ht3p - hb3p) - (ht3n - hb3n)
+  alterparam cb3=$&pinmean
+  alterparam db3=$&pindiff
   let pinmean = (hg3p + hg3n)/2
   let pindiff = hg3p - hg3n
   alterparam lg3=$&pinmean
   alterparam dg3=$&pindiff
-  let pinmean = (ht1p + ht1n)/2
-  let pindiff = ht1p - ht1n
-  alterparam ls1=$&pinmean
-  alterparam ds1=$&pindiff
+  let pinmean = (ht1p - hb1p + ht1n - hb1n)/2
+  let pindiff = (ht1p - hb1p) - (ht1n - hb1n)
+  alterparam cb1=$&pinmean
+  alterparam db1=$&pindiff
   let pinmean = (hg1p + hg1n)/2
   let pindiff = hg1p - hg1n
   alterparam lg1=$&pinmean
   alterparam dg1=$&pindiff
-  let pinmean = (ht2p + ht2n)/2
-  let pindiff = ht2p - ht2n
-  alterparam ls2=$&pinmean
-  alterparam ds2=$&pindiff
+  let pinmean = (ht2p - hb2p + ht2n - hb2n)/2
+  let pindiff = (ht2p - hb2p) - (ht2n - hb2n)
+  alterparam cb2=$&pinmean
+  alterparam db2=$&pindiff
   let pinmean = (hg2p + hg2n)/2
   let pindiff = hg2p - hg2n
   alterparam lg2=$&pinmean

@@ -24,7 +24,7 @@ def logical_lines(text):
 
 
 def merge(text, cell):
-    """Subcircuit `cell` with one instance per transistor, its fingers summed into m.
+    """Subcircuit `cell` with one instance per transistor, its fingers counted in nf.
 
     Fingers are grouped by model, gate, bulk, W, L and the pair of drain and source nets. Each
     finger is turned to the first finger's drain and source, so that its junction areas and
@@ -64,11 +64,11 @@ def merge(text, cell):
             count = int(float(params.get("m", 1)))
             key = (fields[5], gate, bulk, params["w"], params["l"], frozenset((drain, source)))
             if key not in groups:
-                groups[key] = {"drain": drain, "source": source, "m": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+                groups[key] = {"drain": drain, "source": source, "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
                 order.append(key)
             group = groups[key]
             turned = drain != group["drain"]
-            group["m"] += count
+            group["nf"] += count
             for side, other in (("d", "s"), ("s", "d")):
                 into = other if turned else side
                 group["a" + into] += count * params.get("a" + side, 0.0)
@@ -86,10 +86,10 @@ def merge(text, cell):
     for number, key in enumerate(order):
         model, gate, bulk, width, length, _ = key
         group = groups[key]
-        m = group["m"]
+        fingers = group["nf"]
         out.append(f"X{number} {group['drain']} {gate} {group['source']} {bulk} {model} "
                    f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g} "
-                   f"w={m * float(width):.6g} l={length} nf={m}")
+                   f"w={fingers * float(width):.6g} l={length} nf={fingers}")
     out += [line for line in others if not line.startswith("*") and line.strip().lower() != ".ends"]
     out.append(".ends")
     return "\n".join(out) + "\n"

@@ -64,8 +64,9 @@ Matching, 30 fixed-seed mismatch runs at ss_cold, in the same CI run:
 The core alone (`signoff run signoff/dipsha_core.toml` in the same CI run) has no DRC error and an
 LVS match for both cells, and its own row, the hold-mode phase margin of the drawn amplifier with
 kit capacitors as its flip-around network, reads 64.5 deg at worst (ff_cold). The planted layout
-fault (a missing via on the cascode drains) fails LVS, and the planted sampler fault (S2 of one
-side reset to ground) fails the typical sine row.
+fault (a missing via on the cascode drains) fails LVS. The planted sampler fault (S2 of one side
+reset to ground) fails the typical sine row, and is aimed at the loop bench's tail-headroom row,
+its shortest bench, from the next CI run on.
 
 `make settlepoint` (`runs/settlepoint.txt`, extracted core, 2026-12-21) shows the DC record of the
 benches' timing within 0.05 LSB from sample 9 (tt, ss_cold), 10 (ff_cold) and 13 (ss_hot) after
@@ -135,8 +136,8 @@ low-threshold switches. The banks sample on their bottom plates at the ck fallin
 the hold, through transmission gates as strong as the top switches, and every held value is read
 across the bank's capacitors as their bottom plates open. Every bench runs the clock for one
 warm-up period before reset is released, and the records of the sine, settle and match benches
-start at the sixteenth sample after release. The maximum time step is 50 ps, and 20 ps
-in the loop bench (see CPU time below).
+start at the sixteenth sample after release. The maximum time step is 50 ps in every bench (see
+CPU time below).
 
 Every stimulus is a table of one warped time node, `tw`, which follows time except inside pause
 windows. Only the settle reference pauses, and its pauses are a whole number of periods, so every
@@ -148,7 +149,7 @@ the same edges.
 |---|---|---|
 | `sine` | whole top level, 64-sample coherent sine of 31 cycles at 60 MS/s | `sndr_db`, `sfdr_db` (fs/2 tone excluded), `power_mw`, `vstress_v` (bootstrapped switches only) |
 | `settle` | input alternating +/-0.6 V between the channels, each bank precharged to the other channel's level, four holds compared with a reference run of the same deck paused for 150 ns inside each of them | `err_mv` |
-| `loop` | loop gain in hold by voltage and current injection at the amplifier outputs, channel X and Y, differential and common mode; every node that floats in hold is pinned through 1 Gohm to its level in a transient of the same deck, each pair passed as its mean and its difference, and a crossing that is not found prints a margin of -1000 deg | `pm_deg`, `pm_cm_deg`, `s3_ohm`, `op_dist_mv`, `tail_vds_v`, `steer_vds_v`, `headroom_v`, `load_switch_ohm` |
+| `loop` | loop gain in hold by voltage and current injection at the amplifier outputs, channel X and Y, differential and common mode; every node that floats in hold takes its level from a transient of the same deck: the summing nodes, cmc and the top plates of the on switches' boost capacitors as the DC equivalent of their capacitors (the transient's voltage across each, in series with 1 GH), the switches' gates through 1 Gohm; each pair is passed as its mean and its difference, and a crossing that is not found prints a margin of -1000 deg | `pm_deg`, `pm_cm_deg`, `s3_ohm`, `op_dist_mv`, `tail_vds_v`, `steer_vds_v`, `headroom_v`, `load_switch_ohm` |
 | `startup` | 200 ns supply ramp with the clock running and a DC input; the final value of each channel is the mean of its samples among the last 16, which must lie within 0.1 LSB of each other or the bench fails | `ready_ns` |
 | `match` | one transient a sample (`bench/match.sp`, run by `python3 -m dipsha.match`): per-channel sine fit of a 16-sample record of 7 cycles, then one edge of each channel with its trim pin high | `offset_diff_mv`, `gain_diff_pct`, `skew_ps`, `skew_trim_ps`, `trim_step_x_ps`, `trim_step_y_ps` |
 

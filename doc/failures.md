@@ -71,7 +71,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Loop bench outputs still 14 to 41 mV off after the pairs were passed exactly, worse on the extracted core | The transient holds the summing nodes only to its own tolerance (reltol 1e-4 of about 1.1 V), and the open-loop gain of about 80 dB multiplies that at the outputs | The held channel's summing nodes and cmc get the DC equivalent of their capacitors (the transient's voltage across them, in series with 1 GH) and the DC loop closes as in hold: 0.3 to 3.8 mV |
 | Loop bench's transient had no operating point at ff_cold with those capacitor equivalents in place (gmin and source stepping failed, the run went on for 14 CPU minutes) | The loop instance's summing nodes followed its outputs through the equivalents during the clocked transient too | The equivalents rest at fixed levels during the transient and take over for the loop analysis |
 | Seven of the 22 crossing runs gave no figure | They ran niced beside a CI run, up to 16 processes on 8 cores, and passed signoff's 30-minute time-out of a run | To be rerun on an idle machine; crossings are run with no other work beside them |
-| Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench keeps a 20 ps step |
+| Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench kept a 20 ps step until its boost capacitors got DC equivalents (below); since then it runs at 50 ps, within a tenth of every margin of the 20 ps figures at tt and ss_cold (`make step`, `runs/step.txt`) |
+| Loop bench at ff, 1.62 V, 105 C (make crossings): 15.5 deg in hold and S3 at 19.3 kohm | The top plates of the on switches' boost capacitors were pinned through 1 Gohm to fixed levels, and the junction leakage of their n-wells (about a nanoampere there) pulled them about a volt low, so S3 was nearly off | Each top plate gets the transient's voltage across its boost capacitor in series with 1 GH from its bottom plate, which the switch's input device drives: 64.7 deg and 184 ohm there, and the same figures as before at tt (67.45 deg, 118 ohm) |
+| The loop transient stopped at its first time point ("timestep too small") with the first form of those equivalents | Each switch of each channel had its own inductor, and for the switches of the other phase the node between the inductor and a 1e18 ohm resistor had no other path | One source and one inductor per switch and side, shared by the two channels through 1 ohm and 1e18 ohm, as for the summing nodes |
 
 ## Whole circuit
 
@@ -94,3 +96,30 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Contact spacing errors where a p-tap column met the substrate rail | The column's contacts overlapped the rail's | The column starts above the rail and joins it on met1 |
 | Extracted core cost 1.7 times the schematic's CPU time in every whole-circuit bench (settle at tt 520 s against 304 s) | The extraction kept each finger as a device of its own: 178 transistors in the amplifier against 21 | A flat extraction whose fingers `layout/fingers.py` merges into one instance a device, with every capacitance kept: 336 s and the same 0.0816 mV at tt |
 | Channel offset difference up to 5.0 mV in four mismatch runs with the first merged extraction | Magic's own merge wrote each device as one finger with m, and copies made by m share one mismatch draw, so each pair device had the offset of a 5.75 um2 finger | Merged devices carry the total width with nf: 2.40 mV worst of the same four runs, against 2.49 mV on the schematic |
+
+## CI time
+
+Each attempt below was measured on the match deck of one mismatch run at ss_cold (sample 1 of the
+sign-off unless named), the bench that makes up 55 % of a sign-off. Rows marked "outside signoff"
+ran the deck by hand without signoff's start-up file, so without its `ngbehavior=hsa` mode; they
+compare settings with each other, not with the sign-off. CPU seconds are user time, five to seven
+runs sharing the machine, so compare them within a row only.
+
+| attempt | CPU time | figures | kept |
+|---|---|---|---|
+| Benches reworked as F12 asks (16-sample match record with the trim steps, paused settle reference, monitor of the bootstrapped nodes only, 50 ps step) | sign-off about 20,600 core-seconds, CI 4781 s on a fresh clone of bab5b33 | every row as before | yes; the circuit had grown 30 % a run meanwhile (clock generator of 208 transistors, transmission-gate bank switches, extracted core) |
+| `reltol=1e-3` against 1e-4 (outside signoff) | 187 s against 291 s | skew +2.082 ps against -1.160 ps, trim steps 0.3 to 0.4 ps longer | no: skew moves 3.2 ps against a tenth of its margin of 0.46 ps |
+| `reltol=3e-4` (outside signoff) | 225 s against 291 s | skew -1.475 ps, 0.32 ps off | no: skew_trim's tenth of margin is 0.11 ps |
+| `trtol=14` and `trtol=25` (outside signoff) | 246 s and 224 s against 291 s | skew 0.20 and 0.32 ps off, one trim step 0.52 ps shorter | no |
+| Gear integration (outside signoff) | 403 s against 291 s, 31,790 time points against 24,935 | | no: slower |
+| KLU solver in place of Sparse, ngspice's default here (a profile of the baseline run puts about a third of its time in Sparse's factorisation) | with signoff's start-up file: stopped after 528 CPU s against 390 s for the whole Sparse run; outside signoff: stopped after 52 CPU minutes | outside signoff its operating point did not converge (gmin and source stepping failed) | no: slower |
+| The bench's breakpoint sources of the bank phases and the square wave removed (outside signoff) | 308 s against 309 s | | no: the time points cluster at the sampling edges, not at breakpoints |
+| Device bypass (`bypass=1`) | 261 s against 309 s outside signoff; with signoff's start-up file on samples 1, 7, 11 and 14 the skew moved 0.02 to 0.24 ps | settle at ss_cold (signoff sim) 0.654 mV against 0.425 mV | no: settling fails |
+| 100 ps maximum step in the match bench (signoff sim, no mismatch, ss_cold) | 404 s against 432 s at 50 ps and 607 s at 20 ps | skew 0.117 ps against 0.337 ps at 50 ps and 0.330 ps at 20 ps | no: 0.22 ps against skew_trim's tenth of margin of 0.11 ps |
+| 50 ps maximum step in the loop bench, once its boost capacitors had DC equivalents | 346 s against 463 s at ss_cold | every figure within a tenth of its margin (`runs/step.txt`) | yes |
+| The planted sampler fault aimed at the loop bench's tail-headroom row instead of the typical sine | the fault's rerun had been one sine of 1004 s alone at the end of CI | caught with 0.0016 V of headroom at tt (20 ps step, 1 Gohm pins) and 0.0097 V at ss_hot (the bench as it now is), against 0.25 V | yes |
+
+What is left is the circuit's own cost: about 500 devices (two samplers of 96, the clock
+generator's 208, the amplifier, CMFB, bias and the two banks) and about 21,000 accepted time
+points in the 36 periods of a match run, most of them in the 2 ns after each falling ck edge. The
+clock generator is 40 % of the devices; a smaller one is the lever left.
