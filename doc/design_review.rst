@@ -65,7 +65,10 @@ of the order of work that will cover it.
      - reliability
      - Vgs, Vgd and Vds at most vdd; gate to bulk above vdd only while inverted.
      - Sine bench prints ``vstress_v`` over every sampler device with a terminal on a bootstrapped
-       node; the 1.5 Vpp run at ff_cold is not yet made (second step).
+       node, judged by the project's row ``vstress_margin`` (still open, ``signoff/pending``). The
+       1.5 Vpp run at ff_cold (``make crossings``, ``runs/crossings.txt``, 2026-12-21T14:09Z)
+       reads 2.43 V (margin -0.45 V) at 78.2 dB, and the settle run with 0.75 V steps recovers to
+       0.166 mV.
    * - R9
      - The windows left 15.1 ns of hold, not 15.5 ns.
      - degrades settling
@@ -206,7 +209,10 @@ work (corners and mismatch closed).
      - The crossing is found on the vectors and a missing one prints -1000 deg. The pinned
        differences alone still left the outputs tens of mV off, since the transient's tolerance
        on the summing nodes is multiplied by the open-loop gain; the held channel's summing nodes
-       and cmc now get the DC equivalent of their capacitors through 1 GH. Row ``loop_op``.
+       and cmc now get the DC equivalent of their capacitors through 1 GH. Row ``loop_op``. At
+       ff, 1.62 V, 105 C (``make crossings``) the 1 Gohm pins of the boost capacitors' top plates
+       lost about a volt to n-well leakage (15.5 deg, S3 at 19.3 kohm); the top plates now get the
+       same DC equivalent from their bottom plates (64.7 deg, 184 ohm there).
    * - F10
      - The startup record ends too early and can pass a drifting circuit.
      - degrades startup

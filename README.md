@@ -72,8 +72,12 @@ its shortest bench, from the next CI run on.
 benches' timing within 0.05 LSB from sample 9 (tt, ss_cold), 10 (ff_cold) and 13 (ss_hot) after
 release, so every record, which starts at sample 16, starts settled. `make pex`
 (`runs/pex.txt`) gives the same settling figures as the CI run. `make crossings`
-(`runs/crossings.txt`) ran every bench once at the four crossings of the ranges; seven of its 22
-runs timed out while a CI run shared the machine and are listed in `signoff/pending`. The rows not
+(`runs/crossings.txt`, 2026-12-21T14:09Z, on the bench decks of 8e60b54) ran every bench once at
+the four crossings of the ranges and the 1.5 Vpp overdrive at ff_cold, 22 runs in all: SNDR 76.0
+to 82.7 dB, settling 0.10 to 0.17 mV (0.166 mV after 0.75 V steps), start-up 58 to 75 ns, phase
+margins 64.7 deg and up, trim steps 9.14 to 11.21 ps. Two rows miss there: the device-voltage row,
+as at the corners, and the loop bench's operating-point row at ff, 1.62 V, 105 C (6.41 mV against
+5 mV), both listed in `signoff/pending`. The rows not
 met yet, and the parts not built yet (the model, the control logic), are listed with their
 reasons in `signoff/pending`.
 

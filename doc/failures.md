@@ -70,7 +70,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Loop bench outputs 7 to 23 mV from the transient's levels (`loop_op`) | The pinned summing-node levels passed through alterparam's 6 digits | Each pinned pair passed as its mean and its difference: still 11 mV at tt, all of it common mode, and up to 146 mV at ss_hot before the reset kept every phase running |
 | Loop bench outputs still 14 to 41 mV off after the pairs were passed exactly, worse on the extracted core | The transient holds the summing nodes only to its own tolerance (reltol 1e-4 of about 1.1 V), and the open-loop gain of about 80 dB multiplies that at the outputs | The held channel's summing nodes and cmc get the DC equivalent of their capacitors (the transient's voltage across them, in series with 1 GH) and the DC loop closes as in hold: 0.3 to 3.8 mV |
 | Loop bench's transient had no operating point at ff_cold with those capacitor equivalents in place (gmin and source stepping failed, the run went on for 14 CPU minutes) | The loop instance's summing nodes followed its outputs through the equivalents during the clocked transient too | The equivalents rest at fixed levels during the transient and take over for the loop analysis |
-| Seven of the 22 crossing runs gave no figure | They ran niced beside a CI run, up to 16 processes on 8 cores, and passed signoff's 30-minute time-out of a run | To be rerun on an idle machine; crossings are run with no other work beside them |
+| Seven of the 22 crossing runs gave no figure | They ran niced beside a CI run, up to 16 processes on 8 cores, and passed signoff's 30-minute time-out of a run | Rerun with no other work beside them (`make crossings` of 2026-12-21T14:09Z): all 22 ran, the longest in about 40 minutes of wall time with eight at once |
 | Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench kept a 20 ps step until its boost capacitors got DC equivalents (below); since then it runs at 50 ps, within a tenth of every margin of the 20 ps figures at tt and ss_cold (`make step`, `runs/step.txt`) |
 | Loop bench at ff, 1.62 V, 105 C (make crossings): 15.5 deg in hold and S3 at 19.3 kohm | The top plates of the on switches' boost capacitors were pinned through 1 Gohm to fixed levels, and the junction leakage of their n-wells (about a nanoampere there) pulled them about a volt low, so S3 was nearly off | Each top plate gets the transient's voltage across its boost capacitor in series with 1 GH from its bottom plate, which the switch's input device drives: 64.7 deg and 184 ohm there, and the same figures as before at tt (67.45 deg, 118 ohm) |
 | The loop transient stopped at its first time point ("timestep too small") with the first form of those equivalents | Each switch of each channel had its own inductor, and for the switches of the other phase the node between the inductor and a 1e18 ohm resistor had no other path | One source and one inductor per switch and side, shared by the two channels through 1 ohm and 1e18 ohm, as for the summing nodes |
