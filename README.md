@@ -24,62 +24,66 @@ sharing (Sections II and III, Fig. 4, 7 and 9 of that paper), to SKY130.
 ## Results
 
 Every figure below is from the `signoff run signoff/dipsha.toml` that `.ci/run` made on a fresh
-clone of commit bab5b33 on 2026-12-21, unless its row names another run. The amplifier and the
-CMFB are simulated from their extracted layout (flat Magic extraction, every capacitance, fingers
-merged), the samplers, bias generator and clock generator from their schematics with estimated
-wire loads. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
-(1.98 V, -40 C). No figure comes from the model yet, and no noise is included (devices are silent
-in transient).
+clone of commit 1cb9a35 on 2026-12-21 (wall time 3459 s), unless its row names another run. The
+amplifier and the CMFB are simulated from their extracted layout (flat Magic extraction, every
+capacitance, fingers merged), the samplers, bias generator and clock generator from their
+schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 105 C), ff_cold (1.98 V, -40 C). No figure comes from the model yet, and no noise is
+included (devices are silent in transient).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR, 64-sample sine at 29.0625 MHz, fs/2 tone excluded | at least 57 dB | 80.8 | 67.2 | 75.3 | 82.2 | met |
-| SFDR, same record | (reported) | 82.8 | 67.7 | 78.4 | 84.7 | |
+| SNDR, 64-sample sine at 29.0625 MHz, fs/2 tone excluded | at least 57 dB | 80.8 | 67.4 | 75.1 | 82.4 | met |
+| SFDR, same record | (reported) | 82.8 | 67.8 | 78.2 | 84.9 | |
 | supply power | at most 14 mW at tt | 5.52 | 4.43 | 4.95 | 6.09 | met |
 | settling error, alternating 1.2 V steps, extracted core | at most 0.59 mV | 0.085 | 0.425 | 0.247 | 0.170 | met |
-| phase margin in hold, worst of X and Y | at least 60 deg | 67.4 | 73.6 | 69.8 | 63.4 | met |
+| phase margin in hold, worst of X and Y | at least 60 deg | 67.5 | 73.6 | 71.7 | 63.4 | met |
 | common-mode phase margin in hold | at least 60 deg | 91.4 | 90.1 | 90.2 | 93.6 | met |
 | start-up from the end of a 200 ns ramp | at most 1000 ns | 58.4 | 108.4 | 75.1 | 58.4 | met |
-| loop bench operating point from the transient's outputs | at most 5 mV | 0.58 | 0.30 | 3.89 | 0.32 | met |
+| loop bench operating point from the transient's outputs | at most 5 mV | 0.58 | 0.30 | 3.87 | 0.31 | met |
 | tail and steering switch headroom in hold | at least 0.25 V | 0.290 | 0.284 | 0.334 | 0.266 | met |
-| next-stage load switch in hold | at most 150 ohm | 33 | 137 | 108 | 14 | met |
+| next-stage load switch in hold | at most 150 ohm | 33 | 136 | 108 | 14 | met |
 | vdd less the largest device voltage of the bootstrapped switches | at least 0 V | -0.55 | -0.17 | -0.54 | -0.46 | open |
-| S3 resistance in hold (printed) | at most 150 ohm at ss_cold | 119 | 127 | 292 | 79 | met at ss_cold |
+| S3 resistance in hold (printed) | at most 150 ohm at ss_cold | 118 | 127 | 178 | 79 | met at ss_cold |
 
 The device-voltage row is the one transistor row still open. S3's gate is bootstrapped from the
 output side, so as S3 closes its gate sits near the output plus vdd while the sampling capacitor's
 plate still holds the sampled input, and its gate-to-drain voltage reaches vdd plus that step
 (`doc/failures.md`). At ss_cold the worst device is S1's cascode.
 
+The sine and match figures differ from those of the previous CI run (bab5b33) by up to 0.17 dB
+(SNDR at ss_cold) and 0.03 ps, although neither deck nor circuit changed between the two: the
+two extractions list the same devices and capacitances, the capacitances in another order, which
+moves the simulator's numerical path within its tolerance.
+
 Matching, 30 fixed-seed mismatch runs at ss_cold, in the same CI run:
 
 | row | limit | worst of 30 | status |
 |---|---|---|---|
-| channel offset difference | at most 6 mV (stretch 3 mV) | 2.85 mV | met, stretch met too |
-| channel gain difference | at most 0.1 % | 0.028 % | met |
-| sampling skew, trim pins low | at most 15 ps | 10.39 ps | met |
-| sampling skew at the best trim setting | at most 6 ps | 4.92 ps | met |
-| trim step at S2's gate | 9 to 12 ps | 9.93 to 10.93 ps | met (10.13 and 10.14 ps at tt without mismatch, signoff sim of the match bench on 2026-12-21) |
+| channel offset difference | at most 6 mV (stretch 3 mV) | 2.86 mV | met, stretch met too |
+| channel gain difference | at most 0.1 % | 0.029 % | met |
+| sampling skew, trim pins low | at most 15 ps | 10.38 ps | met |
+| sampling skew at the best trim setting | at most 6 ps | 4.95 ps | met |
+| trim step at S2's gate | 9 to 12 ps | 9.84 to 10.85 ps | met (10.13 and 10.14 ps at tt without mismatch, signoff sim of the match bench on 2026-12-21) |
 
 The core alone (`signoff run signoff/dipsha_core.toml` in the same CI run) has no DRC error and an
 LVS match for both cells, and its own row, the hold-mode phase margin of the drawn amplifier with
-kit capacitors as its flip-around network, reads 64.5 deg at worst (ff_cold). The planted layout
-fault (a missing via on the cascode drains) fails LVS. The planted sampler fault (S2 of one side
-reset to ground) fails the typical sine row, and is aimed at the loop bench's tail-headroom row,
-its shortest bench, from the next CI run on.
+kit capacitors as its flip-around network, reads 68.4 deg at worst (ff_cold; 72.3, 75.0 and 75.6
+deg at tt, ss_cold and ss_hot). The planted layout fault (a missing via on the cascode drains)
+fails LVS, and the planted sampler fault (S2 of one side reset to ground) fails the loop bench's
+tail-headroom row; its check took 364 s of the run.
 
 `make settlepoint` (`runs/settlepoint.txt`, extracted core, 2026-12-21) shows the DC record of the
 benches' timing within 0.05 LSB from sample 9 (tt, ss_cold), 10 (ff_cold) and 13 (ss_hot) after
-release, so every record, which starts at sample 16, starts settled. `make pex`
-(`runs/pex.txt`) gives the same settling figures as the CI run. `make crossings`
+release, so every record, which starts at sample 16, starts settled. `make pex` (`runs/pex.txt`)
+gives settling figures within 0.1 uV of the CI run's on the same extracted core. `make crossings`
 (`runs/crossings.txt`, 2026-12-21T14:09Z, on the bench decks of 8e60b54) ran every bench once at
-the four crossings of the ranges and the 1.5 Vpp overdrive at ff_cold, 22 runs in all: SNDR 76.0
-to 82.7 dB, settling 0.10 to 0.17 mV (0.166 mV after 0.75 V steps), start-up 58 to 75 ns, phase
+the four crossings of the ranges and the 1.5 Vpp overdrive at ff_cold, 22 runs in all: SNDR 76.0 to
+82.7 dB, settling 0.10 to 0.17 mV (0.166 mV after 0.75 V steps), start-up 58 to 75 ns, phase
 margins 64.7 deg and up, trim steps 9.14 to 11.21 ps. Two rows miss there: the device-voltage row,
-as at the corners, and the loop bench's operating-point row at ff, 1.62 V, 105 C (6.41 mV against
-5 mV), both listed in `signoff/pending`. The rows not
-met yet, and the parts not built yet (the model, the control logic), are listed with their
-reasons in `signoff/pending`.
+as at the corners, and the loop bench's operating-point row at ff, 1.62 V, 105 C (6.41 mV against 5
+mV), both listed in `signoff/pending`. The rows not met yet, and the parts not built yet (the
+model, the control logic), are listed with their reasons in `signoff/pending`.
 
 ## Pins
 
@@ -169,7 +173,7 @@ fit, start-up time, trim decision) are Python in `dipsha/`, with known-answer te
 
 The table gives each bench's CPU time at one corner on the circuit of this sign-off (extracted
 core), from `signoff sim` runs of 2026-12-21 made eight at a time, as a sign-off shares the cores.
-The loop figure is from a run that stopped after its transient and first operating point, so its AC sweeps are not counted.
+The loop figure is the whole run at 50 ps from `make step` (`runs/step.txt`), four runs at a time.
 The first circuit's sign-off took 32,000 core-seconds and 88 minutes; the previous one took about
 15,700 core-seconds (sine 658 s, settle 403 s, loop 296 s, startup 353 s, match 275 s a sample).
 The clock generator now has 208 transistors and the banks' bottom switches are transmission gates,
@@ -177,16 +181,18 @@ which together cost about 30 % more a run.
 
 | bench | maximum step | CPU seconds a run | runs a sign-off | CPU seconds a sign-off |
 |---|---|---|---|---|
-| `sine` | 50 ps | 861 (tt) | 4 corners, and the planted fault at tt | 4,300 |
+| `sine` | 50 ps | 861 (tt) | 4 | 3,440 |
 | `settle` | 50 ps | 506 (tt) | 4 | 2,020 |
-| `loop` | 20 ps | 339 (tt) | 4 | 1,360 |
+| `loop` | 50 ps | 276 (tt) | 4 corners, and the planted fault at the same 4 | 2,210 |
 | `startup` | 50 ps | 507 (tt) | 4 | 2,030 |
 | `match` | 50 ps | 364 (ss_cold, one sample) | 30 | 10,920 |
-| total | | | | 20,630 |
+| total | | | | 20,620 |
 
 A 50 ps step is used where every figure at tt and ss_cold stays within a tenth of its margin of
-the 20 ps figure. The loop bench keeps 20 ps, because at 50 ps its operating point for channel Y
-did not converge at ss_cold. In the match bench every row's figure agrees, and the trim steps
+the 20 ps figure. The loop bench kept 20 ps while its operating point for channel Y did not
+converge at 50 ps at ss_cold; since its boost capacitors have DC equivalents it converges, and at
+50 ps every figure at tt and ss_cold agrees with the 20 ps one within a tenth of its margin
+(`runs/step.txt`, loop runs of 2026-12-21T13:53Z). In the match bench every row's figure agrees, and the trim steps
 agree within 0.08 ps. That is more than a tenth of the trim step's 0.37 ps margin to the 12 ps
 bound of the trim window, but it is also how far the step moves between two runs at nearly the
 same step: 0.071 ps between 20 ps and 19.9 ps, and 0.072 ps between 50 ps and 49.9 ps
