@@ -73,6 +73,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Seven of the 22 crossing runs gave no figure | They ran niced beside a CI run, up to 16 processes on 8 cores, and passed signoff's 30-minute time-out of a run | Rerun with no other work beside them (`make crossings` of 2026-12-21T14:09Z): all 22 ran, the longest in about 40 minutes of wall time with eight at once |
 | Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench kept a 20 ps step until its boost capacitors got DC equivalents (below); since then it runs at 50 ps, within a tenth of every margin of the 20 ps figures at tt and ss_cold (`make step`, `runs/step.txt`) |
 | Loop bench at ff, 1.62 V, 105 C (make crossings): 15.5 deg in hold and S3 at 19.3 kohm | The top plates of the on switches' boost capacitors were pinned through 1 Gohm to fixed levels, and the junction leakage of their n-wells (about a nanoampere there) pulled them about a volt low, so S3 was nearly off | Each top plate gets the transient's voltage across its boost capacitor in series with 1 GH from its bottom plate, which the switch's input device drives: 64.7 deg and 184 ohm there, and the same figures as before at tt (67.45 deg, 118 ohm) |
+| Loop bench's operating point 6.41 mV (common mode) from the transient's outputs at ff, 1.62 V, 105 C (`loop_op`, make crossings) | In the clocked transient the CMFB's refresh pumps vbref to 1.015 and 1.025 V in X's and Y's holds, against 1.039 V at the loop instance's DC operating point, and the CMFB carries about a quarter of that gap to the output common mode (printed by a copy of the loop deck, not committed) | Not mended yet: the loop instance's vbref and vsum are to take the transient's levels as the floating nodes do; listed in `signoff/pending` |
 | The loop transient stopped at its first time point ("timestep too small") with the first form of those equivalents | Each switch of each channel had its own inductor, and for the switches of the other phase the node between the inductor and a 1e18 ohm resistor had no other path | One source and one inductor per switch and side, shared by the two channels through 1 ohm and 1e18 ohm, as for the summing nodes |
 
 ## Whole circuit
@@ -120,7 +121,14 @@ runs sharing the machine, so compare them within a row only.
 | The planted sampler fault aimed at the loop bench's tail-headroom row instead of the typical sine | the fault's rerun had been one sine of 1004 s alone at the end of CI | caught with 0.0016 V of headroom at tt (20 ps step, 1 Gohm pins) and 0.0097 V at ss_hot (the bench as it now is), against 0.25 V | yes |
 
 With the two kept changes the fresh-clone CI of 1cb9a35 took 3459 s (spec check 3024 s, the
-planted fault's check 364 s), against 4781 s on bab5b33. What is left is the circuit's own cost: about 500 devices (two samplers of 96, the clock
-generator's 208, the amplifier, CMFB, bias and the two banks) and about 21,000 accepted time
+planted fault's check 364 s), against 4781 s on bab5b33.
+
+What is left is the circuit's own cost: about 500 devices (two samplers of 96, the clock
+generator's 208, the amplifier, CMFB, bias and the two banks) over about 21,000 accepted time
 points in the 36 periods of a match run, most of them in the 2 ns after each falling ck edge. The
-clock generator is 40 % of the devices; a smaller one is the lever left.
+clock generator alone, driven by the same stimulus for the same 36 periods, takes 24,105 time
+points and 84 CPU s, against 24,905 and 390 s for the whole circuit (both outside signoff with its
+start-up file, two runs at a time, 2026-12-21). Its edges set the time points, and it costs about
+a fifth of a run, so a smaller clock generator alone would not bring CI within 45 minutes: the 30
+mismatch runs are 10,900 of the 20,600 core-seconds, and their length is set by R15 (one warm-up,
+16 samples after release, a 16-sample record).
