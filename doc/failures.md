@@ -73,7 +73,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Seven of the 22 crossing runs gave no figure | They ran niced beside a CI run, up to 16 processes on 8 cores, and passed signoff's 30-minute time-out of a run | Rerun with no other work beside them (`make crossings` of 2026-12-21T14:09Z): all 22 ran, the longest in about 40 minutes of wall time with eight at once |
 | Loop run voided at ss_cold with a 50 ps step | The hold levels from the coarser transient left the loop instance's operating point for channel Y unconverged (gmin and source stepping failed) | The loop bench kept a 20 ps step until its boost capacitors got DC equivalents (below); since then it runs at 50 ps, within a tenth of every margin of the 20 ps figures at tt and ss_cold (`make step`, `runs/step.txt`) |
 | Loop bench at ff, 1.62 V, 105 C (make crossings): 15.5 deg in hold and S3 at 19.3 kohm | The top plates of the on switches' boost capacitors were pinned through 1 Gohm to fixed levels, and the junction leakage of their n-wells (about a nanoampere there) pulled them about a volt low, so S3 was nearly off | Each top plate gets the transient's voltage across its boost capacitor in series with 1 GH from its bottom plate, which the switch's input device drives: 64.7 deg and 184 ohm there, and the same figures as before at tt (67.45 deg, 118 ohm) |
-| Loop bench's operating point 6.41 mV (common mode) from the transient's outputs at ff, 1.62 V, 105 C (`loop_op`, make crossings) | In the clocked transient the CMFB's refresh pumps vbref to 1.015 and 1.025 V in X's and Y's holds, against 1.039 V at the loop instance's DC operating point, and the CMFB carries about a quarter of that gap to the output common mode (printed by a copy of the loop deck, not committed) | Not mended yet: the loop instance's vbref and vsum are to take the transient's levels as the floating nodes do; listed in `signoff/pending` |
+| Loop bench's operating point 6.41 mV (common mode) from the transient's outputs at ff, 1.62 V, 105 C (`loop_op`, make crossings) | Not found. In the clocked transient vbref sits at 1.015 and 1.025 V in X's and Y's holds against 1.039 V at the loop instance's DC operating point (printed by a copy of the loop deck), but giving the loop instance's vbref and vsum the transient's levels through 1 GH did not close the gap (signoff sim, 2026-12-21; no trial deck committed): a fixed source stopped the clocked transient at its first step at tt, ss_cold and ff_cold and left ss_hot at 3.87 mV, and a source that follows its line during the transient read 6.41 mV there and the same figures as before at tt and ss_cold | Not mended; listed in `signoff/pending` |
 | The loop transient stopped at its first time point ("timestep too small") with the first form of those equivalents | Each switch of each channel had its own inductor, and for the switches of the other phase the node between the inductor and a 1e18 ohm resistor had no other path | One source and one inductor per switch and side, shared by the two channels through 1 ohm and 1e18 ohm, as for the summing nodes |
 
 ## Whole circuit
