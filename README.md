@@ -51,10 +51,13 @@ output side, so as S3 closes its gate sits near the output plus vdd while the sa
 plate still holds the sampled input, and its gate-to-drain voltage reaches vdd plus that step
 (`doc/failures.md`). At ss_cold the worst device is S1's cascode.
 
-The sine and match figures differ from those of the previous CI run (bab5b33) by up to 0.17 dB
-(SNDR at ss_cold) and 0.03 ps, although neither deck nor circuit changed between the two: the
-two extractions list the same devices and capacitances, the capacitances in another order, which
-moves the simulator's numerical path within its tolerance.
+The sine and match figures move between CI runs by a little, although neither deck nor circuit
+changed: against the run of bab5b33 by up to 0.17 dB (SNDR at ss_cold) and 0.03 ps, and a second
+fresh-clone run on d7efb5f (records changed only; 3093 s, green) read SNDR within 0.11 dB, the
+worst skew 10.54 ps, skew_trim 5.02 ps, gain difference 0.028 % and offset difference 2.86 mV,
+every other row within 0.004 mV or 0.01 deg. The only difference found between the simulated
+netlists is the order in which the extractions list the same capacitances, which moves the
+simulator's numerical path within its tolerance.
 
 Matching, 30 fixed-seed mismatch runs at ss_cold, in the same CI run:
 

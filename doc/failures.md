@@ -121,7 +121,8 @@ runs sharing the machine, so compare them within a row only.
 | The planted sampler fault aimed at the loop bench's tail-headroom row instead of the typical sine | the fault's rerun had been one sine of 1004 s alone at the end of CI | caught with 0.0016 V of headroom at tt (20 ps step, 1 Gohm pins) and 0.0097 V at ss_hot (the bench as it now is), against 0.25 V | yes |
 
 With the two kept changes the fresh-clone CI of 1cb9a35 took 3459 s (spec check 3024 s, the
-planted fault's check 364 s), against 4781 s on bab5b33.
+planted fault's check 364 s) and that of d7efb5f 3093 s (2629 s and 400 s), against 4781 s on
+bab5b33.
 
 What is left is the circuit's own cost: about 500 devices (two samplers of 96, the clock
 generator's 208, the amplifier, CMFB, bias and the two banks) over about 21,000 accepted time
