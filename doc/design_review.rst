@@ -239,10 +239,9 @@ work (corners and mismatch closed).
        once the circuit grew (clock generator of 208 transistors, transmission-gate bank switches,
        extracted core: about 20,600 core-seconds), then 3459 s on 1cb9a35 and 3093 s on d7efb5f
        with the planted fault aimed at the loop bench and the loop bench at 50 ps; still over the
-       45 minute bound, and
-       listed as ``ci-time`` in ``signoff/pending`` with the simulator settings tried
-       (``doc/failures.md``, CI time). ``make step`` (``runs/step.txt``) compares every bench at
-       20 ps and 50 ps at tt and ss_cold. The README lists each bench's CPU time.
+       45 minute bound, and listed as ``ci-time`` in ``signoff/pending`` with the simulator
+       settings tried (``doc/failures.md``, CI time). ``make step`` (``runs/step.txt``) compares
+       every bench at 20 ps and 50 ps at tt and ss_cold. The README lists each bench's CPU time.
    * - F13
      - The sine at ss_cold reads 67.1 dB with 80 um bank bottom switches, limited by the sampler's
        third harmonic at -67.3 dBc.
