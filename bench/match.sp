@@ -4,7 +4,7 @@
 
 .param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=50p
 .param ain=0.6 fin='7/(16*tck)' phin=0 asq=0 vdc=0
-.param prelx=0 prely=0 pz=0
+.param prelx=0 prely=0 pz=0 nsync=0
 .param first=16 count=16
 
 .include ../spice/dipsha_sha.sp

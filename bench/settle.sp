@@ -5,7 +5,7 @@ DIPSHA settle bench
 
 .param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=50p
 .param ain=0 fin=1meg phin=0 asq=0.6 vdc=0
-.param trimx=0 trimy=0 tstep=0 pz=0
+.param trimx=0 trimy=0 tstep=0 pz=0 nsync=0
 .param first=16 count=4
 
 * precharge each bank to the other channel's held level, so that the load takes the whole step

@@ -3,7 +3,7 @@ DIPSHA startup bench
 
 .param tck='1/60meg' nwarm=13 rampon=1 tramp=200n tmax=50p
 .param ain=0 fin=1meg phin=0 asq=0 vdc=0.3
-.param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0
+.param trimx=0 trimy=0 tstep=0 prelx=0 prely=0 pz=0 nsync=0
 .param first=0 count=40
 
 .include ../spice/dipsha_sha.sp

@@ -38,11 +38,9 @@ cw_vbn vbn vss 20f
 cw_vbref vbref vss 20f
 .ends
 
-* clock generator with the signal path
-.subckt dipsha_sha vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy vdd vss
-xsignal vinp vinn voutp voutn voutp voutn vcm iref
-+ sx sx_b sxe sxe_b hx hx_b ex ex_b sy sy_b sye sye_b hy hy_b ey ey_b c1 c1_b c2 c2_b vdd vss
-+ dipsha_signal
+* clock generator with the estimated wire loads of its phases
+.subckt dipsha_timing ck rst_n trim_x trim_y sx sx_b sxe sxe_b hx hx_b ex ex_b sy sy_b sye sye_b hy hy_b
++ ey ey_b c1 c1_b c2 c2_b chy vdd vss
 xclk ck rst_n trim_x trim_y sx sx_b sxe sxe_b hx hx_b ex ex_b sy sy_b sye sye_b hy hy_b ey ey_b
 + c1 c1_b c2 c2_b chy vdd vss dipsha_clkgen
 
@@ -68,4 +66,13 @@ cw_c1 c1 vss 15f
 cw_c1_b c1_b vss 15f
 cw_c2 c2 vss 15f
 cw_c2_b c2_b vss 15f
+.ends
+
+* clock generator with the signal path
+.subckt dipsha_sha vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy vdd vss
+xsignal vinp vinn voutp voutn voutp voutn vcm iref
++ sx sx_b sxe sxe_b hx hx_b ex ex_b sy sy_b sye sye_b hy hy_b ey ey_b c1 c1_b c2 c2_b vdd vss
++ dipsha_signal
+xtiming ck rst_n trim_x trim_y sx sx_b sxe sxe_b hx hx_b ex ex_b sy sy_b sye sye_b hy hy_b ey ey_b
++ c1 c1_b c2 c2_b chy vdd vss dipsha_timing
 .ends

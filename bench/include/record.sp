@@ -7,3 +7,4 @@ vinfofirst infofirst 0 {first}
 vinfocount infocount 0 {count}
 vinfofin infofin 0 {fin}
 vinforamp inforamp 0 {tramp}
+vinfoain infoain 0 {ain}

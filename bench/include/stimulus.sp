@@ -6,9 +6,10 @@
 * samples (Y samples -asq), vdc a differential DC, prelx and prely the differential precharge
 * levels of the next-stage banks. tstep = 1 raises trim_x for the X sample just after the record
 * and trim_y for the Y sample after it. pz > 0 pauses every stimulus for pz inside each of the
-* first four holds of the record.
+* first four holds of the record. nsync is the number of ck rises by which the control logic's
+* synchroniser delays the release, where the deck's top level has it.
 .param ts0 = '(nwarm + 0.5)*tck + 50p'
-.param trel = 'ts0 - 5*tck/4'
+.param trel = 'ts0 - 5*tck/4 - nsync*tck'
 .param tckn = '1e9*tck' ts0n = '1e9*ts0' treln = '1e9*trel' pzn = '1e9*pz'
 .param tpause = 'ts0n + (first + 0.75)*tckn'
 .param ttrim = 'ts0n + (first + count - 0.3)*tckn'
