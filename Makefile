@@ -13,7 +13,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings test pytest signoff clean
+.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings model test pytest signoff clean
 
 all: netlist
 
@@ -163,6 +163,39 @@ crossings: netlist layout
 	    grep -E "^[a-z]+ [a-z_]+( [a-z]+=[^:]*)?: |^row |not measured|gave no value|rror" $$log || echo "no figures, see $$log"; \
 	  done; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# real-number model under Verilator and Icarus, which must agree byte for byte on the typical set
+MODEL_SOURCES := rtl/dipsha_model.sv rtl/dipsha_model_run.sv
+MODEL_CASE := tests/cases/model/typ.par
+MODEL_COUNT = $(shell awk '$$1 == "count" {print $$2}' $(MODEL_CASE))
+model: build/model/verilator/dipsha_model_run build/model/icarus/dipsha_model_run.vvp
+	@rm -f build/model/typ.verilator.txt build/model/typ.icarus.txt
+	@echo "model: $(MODEL_CASE) under Verilator"
+	@build/model/verilator/dipsha_model_run +dipsha_params=$(MODEL_CASE) +dipsha_out=build/model/typ.verilator.txt \
+	  > build/model/typ.verilator.log 2>&1 || { cat build/model/typ.verilator.log; exit 1; }
+	@echo "model: $(MODEL_CASE) under Icarus"
+	@vvp -n build/model/icarus/dipsha_model_run.vvp +dipsha_params=$(MODEL_CASE) +dipsha_out=build/model/typ.icarus.txt \
+	  > build/model/typ.icarus.log 2>&1 || { cat build/model/typ.icarus.log; exit 1; }
+	@test "$$(wc -l < build/model/typ.icarus.txt)" = "$(MODEL_COUNT)" || \
+	  { echo "model: expected $(MODEL_COUNT) samples in build/model/typ.icarus.txt"; exit 1; }
+	@cmp build/model/typ.verilator.txt build/model/typ.icarus.txt || \
+	  { echo "model: Verilator and Icarus differ on $(MODEL_CASE)"; exit 1; }
+	@echo "model: $(MODEL_COUNT) samples, identical under Verilator and Icarus"
+
+# keep every real operation rounded on its own, as Icarus does, so the two agree to the bit
+build/model/verilator/dipsha_model_run: $(MODEL_SOURCES)
+	@echo "model: building with Verilator"
+	@rm -rf build/model/verilator
+	@mkdir -p build/model/verilator
+	@verilator --binary -j 2 -O3 --no-sched-zero-delay -CFLAGS -ffp-contract=off --top-module dipsha_model_run \
+	  -Mdir build/model/verilator/obj -o dipsha_model_run $(MODEL_SOURCES) > build/model/verilator/build.log 2>&1 || \
+	  { cat build/model/verilator/build.log; exit 1; }
+	@cp build/model/verilator/obj/dipsha_model_run $@
+
+build/model/icarus/dipsha_model_run.vvp: $(MODEL_SOURCES)
+	@echo "model: building with Icarus"
+	@mkdir -p build/model/icarus
+	iverilog -g2012 -s dipsha_model_run -o $@ $(MODEL_SOURCES)
 
 pytest:
 	python3 -m pytest -q tests
