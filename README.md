@@ -205,6 +205,65 @@ points, 5 to 8 ps apart at the edge, with a cubic through the two points on each
 `meas` rounds them to 0.1 ps and draws a straight line between points, which together read the
 step up to 0.37 ps lower on the same 20 ps run.
 
+## Model
+
+The real-number model, `rtl/dipsha_model.sv`, holds one sample a master period. Channel X takes
+the even samples and Y the odd ones, and each held value is
+
+v[k] = gain_c · s_c(x(t_k + skew_c + trim_c · trim_step_c)) + offset_c + e_settle(v[k-1], target_k) + n[k]
+
+with s_c(u) = u + hd2_c·u² + hd3_c·u³, x(t) = vdc + ain·sin(2π·fin·t + phin) and t_k the midpoint
+of the ck fall that ends the channel's tracking. target_k is v[k] without e_settle and n[k], and
+d = target_k − v[k-1] is the step that the shared amplifier must make, whichever channel held
+before. A step of at most vlin settles linearly, so e_settle = −d·exp(−thold/tau). A larger step
+slews at `slew` for ts = (|d| − vlin)/slew and then settles linearly from vlin, or is still slewing
+at the read-out if ts ≥ thold. n[k] is Gaussian noise of rms `noise`, drawn by a xorshift32
+generator and Box-Muller in the model itself, so that Verilator and Icarus give the same bits.
+
+| port | direction | function |
+|---|---|---|
+| ck | in | master clock |
+| rst_n | in | synchronised release (`rst_sync_n` of the control logic); low re-phases the divider without stopping it |
+| trim_x, trim_y | in | latched trim bits; high adds `trim_step_x` or `trim_step_y` to that channel's sampling instant |
+| chy | out | high while channel Y is held |
+| vout | out, real | held value of the sample now held (V), updated at the ck fall that starts the hold |
+| tsample | out, real | instant at which that sample was taken (s) |
+| sample | out, int | index k of the held sample from release, −1 in reset and until sample 0 |
+
+The divider toggles at every ck fall, in reset too, and the samples taken in reset are held
+with index −1. At the first ck fall after rst_n rises the divider is loaded: a Y sample due at that
+edge is taken, an X sample is not, and X then tracks for one period and takes sample 0.
+
+The model reads its parameters from the file named by `+dipsha_params=FILE`, one `name value`
+a line, with `#` starting a comment. Every key must appear exactly once. A missing file, a
+missing, repeated or unknown key, or a value that does not parse stops the run with a non-zero
+exit under both simulators.
+
+| keys | unit | meaning |
+|---|---|---|
+| tck, trelease | s | master period, instant at which the harness releases rst_n |
+| first, count | samples | the harness writes samples first to first + count − 1 |
+| ain, fin, phin, vdc | V, Hz, rad, V | input x(t) |
+| pin_trim_x, pin_trim_y | 0 or 1 | levels of the trim pins in the harness |
+| gain_x, gain_y | | channel gain |
+| offset_x, offset_y | V | channel offset |
+| skew_x, skew_y | s | sampling instant after the ck fall midpoint |
+| hd2_x, hd2_y, hd3_x, hd3_y | 1/V, 1/V² | sampler distortion |
+| trim_step_x, trim_step_y | s | delay that a high trim bit adds |
+| slew, tau, vlin, thold | V/s, s, V, s | shared amplifier in hold |
+| noise | V rms | output-referred noise of a held sample |
+| seed | | generator seed, 1 to 4294967295 |
+
+The harness `rtl/dipsha_model_run.sv` drives ck with its edges at the midpoints of 100 ps edges
+(rising at n·tck + 50 ps), each placed from whole femtoseconds so that rounding does not build up.
+It releases rst_n at trelease, holds the trim pins, and writes one line `k tsample vout` a sample
+to the file named by `+dipsha_out=FILE`. `make model` builds it under Verilator and Icarus, runs
+both on `tests/cases/model/typ.par` and fails unless the two files are identical. From Python,
+`dipsha.modelrun.run_both(params, folder)` runs both and returns the samples, and
+`dipsha.spectrumplot.plot_spectrum` draws a record's spectrum with SNDR and SFDR from
+`dipsha.spectrum`. The Verilator build takes about 17 CPU seconds and the Icarus build 0.01 s;
+8192 samples run in 0.01 CPU seconds under Verilator and 0.2 s under Icarus.
+
 ## Tools
 
 | tool | used for |
@@ -214,7 +273,8 @@ step up to 0.37 ps lower on the same 20 ps run.
 | Magic 8.3 | drawing and extracting the core (`layout/`) |
 | Netgen and KLayout | LVS and DRC of the core, run by `signoff` |
 | sky130A PDK at `$PDK_ROOT` | devices, models and xschem symbols |
-| Python 3 with NumPy and pytest | measurements and their tests |
+| Verilator 5 and Icarus Verilog 13 | the real-number model (`make model`) |
+| Python 3 with NumPy, pytest and Matplotlib | measurements, their tests and spectrum plots |
 | GNU time (`/usr/bin/time`) | CPU seconds of each run in `make step` |
 | `signoff` | the project's sign-off: it runs the benches at every corner and mismatch sample and judges each figure against `signoff/dipsha.limits.toml` |
 
@@ -236,6 +296,7 @@ make test
 
 | target | what it does |
 |---|---|
+| `make model` | the real-number model under Verilator and Icarus, compared on `tests/cases/model/typ.par` (`build/model/`) |
 | `make typ FIN=29.0625MHz` | whole SHA at typical on the 64-sample sine, prints SNDR and power (`runs/typ.txt`) |
 | `make corners` | every bench at every corner (`runs/corners.txt`), failures too |
 | `make mc` | 30 fixed-seed mismatch samples at ss, 1.62 V, -40 C, with the trimmed records (`runs/mc.csv`) |
