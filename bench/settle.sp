@@ -21,12 +21,13 @@ xdut vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy vdd 0 dipsha_sha
 
 .control
 set num_threads=1
-save v(heldx) v(heldy) v(tw)
+save v(heldx) v(heldy) v(tw) v(voutp) v(voutn)
 + v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
 
 * run at speed
 run
 wrdata held_fast.txt v(heldx) v(heldy) v(tw)
+wrdata out_fast.txt v(voutp)-v(voutn) v(tw)
 wrdata timing.txt v(infots0) v(infotck) v(infofirst) v(infocount) v(infofin)
 
 * run the reference, paused for nine periods in each measured hold
@@ -35,5 +36,6 @@ alterparam pz=150n
 reset
 run
 wrdata held_slow.txt v(heldx) v(heldy) v(tw)
+wrdata out_slow.txt v(voutp)-v(voutn) v(tw)
 .endc
 .end
