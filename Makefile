@@ -13,7 +13,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings test pytest signoff clean
+.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings settlewave record-signoff datasheet test pytest signoff clean
 
 all: netlist
 
@@ -104,6 +104,8 @@ mc: netlist layout
 	@mkdir -p runs
 	DIPSHA_TRIMMED_RECORD=1 signoff sim $(CONFIG) match --corner ss_cold --samples 30 | tee runs/mc.log
 	python3 -m dipsha.mcrecord build/signoff/dipsha.sim.match/spec/match runs/mc.csv
+	@echo "# make mc $(STAMP), commit $$(git rev-parse --short HEAD), extracted dipsha_amp and dipsha_cmfb, other blocks schematic, 30 mismatch samples at ss_cold with the trimmed records" > runs/mc.txt
+	@cat runs/mc.txt
 
 # every bench at 20 ps and 50 ps maximum step, at tt and ss_cold, with each run's CPU time;
 # STEP_RUNS=match.ss_cold reruns one bench and tables it with the earlier runs
@@ -163,6 +165,32 @@ crossings: netlist layout
 	    grep -E "^[a-z]+ [a-z_]+( [a-z]+=[^:]*)?: |^row |not measured|gave no value|rror" $$log || echo "no figures, see $$log"; \
 	  done; } > runs/crossings.txt
 	@cat runs/crossings.txt
+
+# one hold of the settle bench at tt and its paused reference, drawn for the datasheet
+settlewave: netlist layout
+	@rm -rf build/settlewave
+	@echo "settlewave: settle bench at tt"
+	signoff sim $(CONFIG) settle --corner tt --samples 0 -j 1 --out build/settlewave
+	@folder=$$(dirname "$$(find build/settlewave -name out_slow.txt | head -1)"); \
+	  test -f "$$folder/out_fast.txt" || { echo "settlewave: the run left no output records"; exit 1; }; \
+	  python3 -m dipsha.plots settle $$folder doc/settle_wave.png
+
+# copy a sign-off's table and figures into runs/signoff, with the commit and how it was run
+SIGNOFF_OUT ?= build/signoff/dipsha
+RUN ?=
+record-signoff:
+	@test -n "$(RUN)" || { echo 'record-signoff: say how the sign-off was run, as in RUN="fresh-clone .ci/run, 3459 s"'; exit 1; }
+	@for file in table.md values.csv; do \
+	  test -s $(SIGNOFF_OUT)/spec/$$file || { echo "record-signoff: $(SIGNOFF_OUT)/spec/$$file is missing"; exit 1; }; \
+	done
+	@mkdir -p runs/signoff
+	cp $(SIGNOFF_OUT)/spec/table.md $(SIGNOFF_OUT)/spec/values.csv runs/signoff/
+	@{ echo "commit: $$(git rev-parse --short HEAD)"; echo "date: $(STAMP)"; echo "run: $(RUN)"; } > runs/signoff/run.txt
+	@cat runs/signoff/run.txt
+
+# the datasheet from the recorded runs
+datasheet:
+	python3 -m dipsha.datasheet
 
 pytest:
 	python3 -m pytest -q tests

@@ -159,7 +159,7 @@ the same edges.
 | bench | what it runs | figures |
 |---|---|---|
 | `sine` | whole top level, 64-sample coherent sine of 31 cycles at 60 MS/s | `sndr_db`, `sfdr_db` (fs/2 tone excluded), `power_mw`, `vstress_v` (bootstrapped switches only) |
-| `settle` | input alternating +/-0.6 V between the channels, each bank precharged to the other channel's level, four holds compared with a reference run of the same deck paused for 150 ns inside each of them | `err_mv` |
+| `settle` | input alternating +/-0.6 V between the channels, each bank precharged to the other channel's level, four holds compared with a reference run of the same deck paused for 150 ns inside each of them. Both runs also write the differential output, which `make settlewave` draws | `err_mv` |
 | `loop` | loop gain in hold by voltage and current injection at the amplifier outputs, channel X and Y, differential and common mode; every node that floats in hold takes its level from a transient of the same deck: the summing nodes, cmc and the top plates of the on switches' boost capacitors as the DC equivalent of their capacitors (the transient's voltage across each, in series with 1 GH), the switches' gates through 1 Gohm; each pair is passed as its mean and its difference, and a crossing that is not found prints a margin of -1000 deg | `pm_deg`, `pm_cm_deg`, `s3_ohm`, `op_dist_mv`, `tail_vds_v`, `steer_vds_v`, `headroom_v`, `load_switch_ohm` |
 | `startup` | 200 ns supply ramp with the clock running and a DC input; the final value of each channel is the mean of its samples among the last 16, which must lie within 0.1 LSB of each other or the bench fails | `ready_ns` |
 | `match` | one transient a sample (`bench/match.sp`, run by `python3 -m dipsha.match`): per-channel sine fit of a 16-sample record of 7 cycles, then one edge of each channel with its trim pin high | `offset_diff_mv`, `gain_diff_pct`, `skew_ps`, `skew_trim_ps`, `trim_step_x_ps`, `trim_step_y_ps` |
@@ -214,7 +214,7 @@ step up to 0.37 ps lower on the same 20 ps run.
 | Magic 8.3 | drawing and extracting the core (`layout/`) |
 | Netgen and KLayout | LVS and DRC of the core, run by `signoff` |
 | sky130A PDK at `$PDK_ROOT` | devices, models and xschem symbols |
-| Python 3 with NumPy and pytest | measurements and their tests |
+| Python 3 with NumPy, Matplotlib and pytest | measurements, the datasheet's plots and their tests |
 | GNU time (`/usr/bin/time`) | CPU seconds of each run in `make step` |
 | `signoff` | the project's sign-off: it runs the benches at every corner and mismatch sample and judges each figure against `signoff/dipsha.limits.toml` |
 
@@ -238,7 +238,7 @@ make test
 |---|---|
 | `make typ FIN=29.0625MHz` | whole SHA at typical on the 64-sample sine, prints SNDR and power (`runs/typ.txt`) |
 | `make corners` | every bench at every corner (`runs/corners.txt`), failures too |
-| `make mc` | 30 fixed-seed mismatch samples at ss, 1.62 V, -40 C, with the trimmed records (`runs/mc.csv`) |
+| `make mc` | 30 fixed-seed mismatch samples at ss, 1.62 V, -40 C, with the trimmed records (`runs/mc.csv`, with its date and commit in `runs/mc.txt`) |
 | `make step` | every bench at tt and ss_cold with 20 ps and 50 ps maximum step, with each run's CPU time (`runs/step.txt`) |
 | `make netlist` | xschem netlists of the leaf cells in `build/` |
 | `make layout` | the drawn core in `build/layout/` (GDS, and the flat extraction with merged fingers that the benches simulate), with the cells' areas |
@@ -246,3 +246,19 @@ make test
 | `make pex` | the settle bench on the extracted core at every corner (`runs/pex.txt`) |
 | `make settlepoint` | a DC record of the benches' timing at every corner, and the first sample after release from which it stays within 0.05 LSB (`runs/settlepoint.txt`) |
 | `make crossings` | every whole-circuit bench once at the crossings of the ranges (ss at 1.98 V and -40 C, ff at 1.62 V and 105 C, ff with high resistors and capacitors at 1.98 V and -40 C, ss with low ones at 1.62 V and 105 C), and the sine and settle benches with a 1.5 Vpp input at ff_cold (`runs/crossings.txt`) |
+| `make settlewave` | one hold of the settle bench at tt on the extracted core with its paused reference, drawn as `doc/settle_wave.png` |
+| `make record-signoff RUN="..."` | copies `spec/table.md` and `spec/values.csv` of a whole sign-off (`SIGNOFF_OUT`, by default `build/signoff/dipsha`) into `runs/signoff/`, and writes `runs/signoff/run.txt` with the commit, the date and RUN, which says how the run was made (for example `RUN="fresh-clone .ci/run, 3459 s"`) |
+| `make datasheet` | `doc/datasheet.md` and `doc/mc_skew_offset.png` from the records under `runs/` (see below) |
+
+## Datasheet
+
+`make datasheet` (`python3 -m dipsha.datasheet`) writes `doc/datasheet.md` from recorded runs only:
+`runs/signoff/` for every row at every corner, `runs/mc.csv` and `runs/mc.txt` for matching,
+`runs/sndr.csv` for the model's long spectra and its noise estimate, and `runs/pex.txt`,
+`runs/settlepoint.txt` and `runs/crossings.txt`, with the open items of `signoff/pending`. It also
+shows `doc/dipsha_core.png`, `doc/settle_wave.png` and `doc/model_spectrum_ss_hot.png`. It judges
+every figure against the rows of `signoff/dipsha.toml` and stops, writing nothing, when a record or
+picture is missing, a column is missing, a number is garbled, or its judgement of a row disagrees
+with the sign-off's own table. The datasheet's text is one template in `dipsha/datasheet.py`.
+The datasheet is committed only together with the records it was made from.
+
