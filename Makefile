@@ -13,7 +13,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings model test pytest signoff clean settlewave record-signoff datasheet
+.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings model test pytest signoff clean settlewave record-signoff datasheet sndr
 
 all: netlist
 
@@ -225,14 +225,25 @@ record-signoff:
 datasheet:
 	python3 -m dipsha.datasheet
 
+# long model spectra at every corner, from the model bench's block simulations alone
+sndr: netlist layout model
+	@mkdir -p runs
+	@rm -rf build/sndr
+	@echo "sndr: model parameters and long records at every corner"
+	DIPSHA_MODEL_SPECTRA=1 signoff sim $(CONFIG) model --corner $(shell echo $(CORNERS) | tr ' ' ',') --samples 0 -j 4 \
+	  --out build/sndr > build/sndr.log 2>&1 || { tail -20 build/sndr.log; exit 1; }
+	python3 -m dipsha.sndr build/sndr/spec/model runs/sndr.csv doc/model_spectrum_ss_hot.png \
+	  "make sndr $(STAMP), commit $$(git rev-parse --short HEAD)"
+	@cat runs/sndr.csv
+
 pytest:
 	python3 -m pytest -q tests
 
 # what CI runs
-test: pytest netlist signoff
+test: model pytest netlist signoff
 
 # both configurations, the core first; each runs even when the other fails
-signoff: netlist layout
+signoff: netlist layout model
 	@status=0; for config in $(CORE_CONFIG) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -18,7 +18,7 @@ import sys
 import numpy as np
 
 from .match import trim_steps
-from .modelrun import run_both
+from .modelrun import run_both, write_params
 from .post import LSB, held, timing
 from .records import RecordError, read_wrdata
 from .spectrum import sndr_sfdr
@@ -42,6 +42,7 @@ GAIN_LIMIT = 1e-3
 SKEW_LIMIT = 6e-12
 LONG_COUNT = 8192
 LONG_CYCLES = 3967
+LONG_WARMUP = 4
 FULL_SCALE = 0.6
 NOISE_SEED = 20261221
 # the step in hold starts at 1 ns with a 100 ps edge
@@ -239,27 +240,47 @@ def worst_mismatch_run(path, frequency):
     return worst[1:]
 
 
-def long_record(params, folder, name, ts0, tck):
-    """SNDR and SFDR of an 8192-sample record of 3967 cycles on the model."""
+def long_record(params, folder, name):
+    """SNDR and SFDR of an 8192-sample record of 3967 cycles on the model, kept in NAME.txt."""
+    tck = params["tck"]
     frequency = LONG_CYCLES / (LONG_COUNT * tck)
-    run = with_stimulus(params, ts0, 16, LONG_COUNT, FULL_SCALE, frequency)
+    run = with_stimulus(params, (LONG_WARMUP + 0.5) * tck + 50e-12, 16, LONG_COUNT, FULL_SCALE, frequency)
     _, _, samples = run_both(run, os.path.join(folder, name))
-    return sndr_sfdr(samples, LONG_CYCLES), samples
+    np.savetxt(os.path.join(folder, f"{name}.txt"), samples, header="held value V")
+    return sndr_sfdr(samples, LONG_CYCLES)
+
+
+def long_records(params, step_x, step_y, worst, folder):
+    """The two long records: the mismatch rows' limits, then the worst recorded mismatch run.
+
+    The first run keeps the channels' own gain difference and trimmed skew where they exceed the
+    limits, so a circuit that misses them on its own still shows it.
+    """
+    own_skew = trimmed_skew(params["skew_y"] - params["skew_x"], step_x, step_y)
+    own_gain = abs(params["gain_x"] - params["gain_y"]) / ((params["gain_x"] + params["gain_y"]) / 2)
+    limits = with_mismatch(params, max(GAIN_LIMIT, own_gain), max(SKEW_LIMIT, own_skew))
+    sndr, _ = long_record(limits, folder, "long_limits")
+    print(f"sndr_db = {sndr:.3f}")
+    gain, skew = worst
+    sndr_worst, sfdr = long_record(with_mismatch(params, gain, skew), folder, "long_worst")
+    print(f"sfdr_db = {sfdr:.3f}")
+    print(f"sndr_worst_db = {sndr_worst:.3f}")
 
 
 def measure(folder):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    mc = None
-    if corner == "ss_hot":
+    # make sndr asks for the long records at every corner, without the transistor record
+    spectra = os.environ.get("DIPSHA_MODEL_SPECTRA") == "1"
+    worst = None
+    if corner == "ss_hot" or spectra:
         # read before the simulations, so that a missing record fails at once
-        mc = worst_mismatch_run(MC_RECORD, LONG_CYCLES / (LONG_COUNT / 60e6))
-    simulate(folder, ["sampler", "hold", "record"])
+        worst = worst_mismatch_run(MC_RECORD, LONG_CYCLES * 60e6 / LONG_COUNT)
+    simulate(folder, ["sampler", "hold"] if spectra else ["sampler", "hold", "record"])
 
     sampler, step_x, step_y = sampler_part(folder)
     hold = hold_part(folder, temperature)
-    record_where = os.path.join(folder, "record")
-    ts0, tck, first, count, fin = timing(record_where)
+    _, tck, _, _, _ = timing(os.path.join(folder, "sampler"))
     params = parameters(sampler, hold, step_x, step_y, tck)
     for name in ("x", "y"):
         print(f"gain_{name} = {params[f'gain_{name}']:.6f}")
@@ -273,33 +294,27 @@ def measure(folder):
     # The noise is an estimate: .noise of the hold plus the sampling kT/C, since ngspice's
     # devices are silent in a transient.
     print(f"noise_uv = {params['noise'] * 1e6:.1f}")
+    write_params(os.path.join(folder, "model.par"), {**with_stimulus(params, 0.0, 0, 1, 0.0, 1.0),
+                                                     "trelease": tck})
 
-    # agreement with the transistor record, noise off since the transistors are silent
-    transistor, index = held(record_where, record=(ts0, tck, first, count, fin))
-    amplitude = stimulus_amplitude(record_where)
-    quiet = dict(with_stimulus(params, ts0, first, count, amplitude, fin), noise=0.0)
+    if not spectra:
+        agreement(params, folder)
+    if worst is not None:
+        long_records(params, step_x, step_y, worst, folder)
+
+
+def agreement(params, folder):
+    """RMS difference of the model from the transistor record, noise off since the transistors are silent."""
+    where = os.path.join(folder, "record")
+    ts0, tck, first, count, fin = timing(where)
+    transistor, index = held(where, record=(ts0, tck, first, count, fin))
+    quiet = dict(with_stimulus(params, ts0, first, count, stimulus_amplitude(where), fin), noise=0.0)
     model_index, _, model = run_both(quiet, os.path.join(folder, "agree"))
     if not np.array_equal(model_index, index):
         raise RecordError("the model's samples are not the record's")
     print(f"agree_lsb = {math.sqrt(np.mean((model - transistor) ** 2)) / LSB:.4f}")
     np.savetxt(os.path.join(folder, "agree.txt"), np.column_stack([index, transistor, model]),
                header="sample, transistor held value V, model held value V")
-
-    # long records: the mismatch limits, then the worst recorded mismatch run
-    if mc is not None:
-        frequency = LONG_CYCLES / (LONG_COUNT * tck)
-        own_skew = trimmed_skew(params["skew_y"] - params["skew_x"], step_x, step_y)
-        own_gain = abs(params["gain_x"] - params["gain_y"]) / ((params["gain_x"] + params["gain_y"]) / 2)
-        limits = with_mismatch(params, max(GAIN_LIMIT, own_gain), max(SKEW_LIMIT, own_skew))
-        (sndr, _), samples = long_record(limits, folder, "long_limits", ts0, tck)
-        np.savetxt(os.path.join(folder, "long_limits.txt"), samples, header="held value V")
-        print(f"sndr_db = {sndr:.3f}")
-        gain, skew = mc
-        (sndr_worst, sfdr), samples = long_record(with_mismatch(params, gain, skew), folder,
-                                                   "long_worst", ts0, tck)
-        np.savetxt(os.path.join(folder, "long_worst.txt"), samples, header="held value V")
-        print(f"sfdr_db = {sfdr:.3f}")
-        print(f"sndr_worst_db = {sndr_worst:.3f}")
 
 
 def main():
