@@ -7,17 +7,37 @@ CONFIG := signoff/dipsha.toml
 CORE_CONFIG := signoff/dipsha_core.toml
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTL_DIR ?= build/ctl
 FIN ?= 29.0625MHz
 FIN_HZ = $(shell echo '$(FIN)' | sed -e 's/GHz$$/e9/' -e 's/MHz$$/e6/' -e 's/kHz$$/e3/' -e 's/Hz$$//')
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCHES := sine settle loop startup
 STAMP = $(shell date -u +%Y-%m-%dT%H:%MZ)
 
-.PHONY: all netlist layout picture typ corners mc pex step step-table settlepoint crossings test pytest signoff clean
+.PHONY: all netlist ctl-synth layout picture typ corners mc pex step step-table settlepoint crossings test pytest signoff clean
 
 all: netlist
 
-netlist: $(NETLISTS) build/stress_sine.sp build/bench/dipsha_bias.spice
+netlist: $(NETLISTS) build/stress_sine.sp build/bench/dipsha_bias.spice build/dipsha_ctl.spice
+
+# control logic at transistor level, the kit's cells mapped by pin name
+build/dipsha_ctl.spice: build/ctl/dipsha_ctl.v dipsha/ctlnet.py
+	python3 -m dipsha.ctlnet $< $@
+
+# synthesise the control logic to the kit's cells with the typical Liberty; CTL_DIR=folder puts
+# the gate netlist elsewhere (the ctl bench uses its own folder)
+ctl-synth: $(CTL_DIR)/dipsha_ctl.v
+
+CTL_YOSYS = read_liberty -lib $(CTL_LIBERTY); read_verilog -sv rtl/dipsha_ctl.sv; \
+  synth -flatten -top dipsha_ctl; dfflibmap -dont_use *lpflow* -liberty $(CTL_LIBERTY); \
+  abc -dont_use *lpflow* -liberty $(CTL_LIBERTY); opt_clean -purge; stat -liberty $(CTL_LIBERTY); \
+  check -assert; write_verilog -noattr $(CTL_DIR)/dipsha_ctl.v.tmp
+
+$(CTL_DIR)/dipsha_ctl.v: rtl/dipsha_ctl.sv
+	@mkdir -p $(CTL_DIR)
+	yosys -q -l $(CTL_DIR)/yosys.log -p '$(CTL_YOSYS)'
+	@mv $@.tmp $@
 
 # bias generator as a plain subcircuit for the core's own bench
 build/bench/dipsha_bias.spice: build/dipsha_bias.spice
