@@ -264,6 +264,62 @@ both on `tests/cases/model/typ.par` and fails unless the two files are identical
 `dipsha.spectrum`. The Verilator build takes about 17 CPU seconds and the Icarus build 0.01 s;
 8192 samples run in 0.01 CPU seconds under Verilator and 0.2 s under Icarus.
 
+## Control logic
+
+`rtl/dipsha_ctl.sv` is the control logic, clocked by the rising edge of ck. It holds a two-flop
+reset synchroniser, two trim flops and a start-up counter. rst_n low clears both synchroniser
+flops at once, and after rst_n rises, `rst_sync_n` rises just after the second ck rise, while ck is
+high. The clock generator's divider then loads at the next ck fall, so channel X samples first.
+The trim flops take trim_x and trim_y at every ck rise while `rst_sync_n` is low and hold them
+while it is high, so a trim pin that moves during conversion cannot move an edge. `ready` rises
+at the 64th ck rise after `rst_sync_n` (1.07 us), stays high, and falls at once when rst_n falls.
+
+| port | direction | function |
+|---|---|---|
+| ck | in | master clock |
+| rst_n | in | asynchronous reset, low active |
+| trim_x, trim_y | in | trim pins |
+| rst_sync_n | out | synchronised release for the clock generator's divider and the model |
+| trim_x_q, trim_y_q | out | trim bits taken in reset |
+| ready | out | high from the 64th ck rise after `rst_sync_n` rises |
+
+`make netlist` synthesises it with Yosys to sky130_fd_sc_hd cells at typical
+(`build/ctl/dipsha_ctl.v`) and writes its transistor netlist `build/dipsha_ctl.spice` with
+`python3 -m dipsha.ctlnet`. That maps each cell instance by pin name against the kit's
+`sky130_fd_sc_hd.spice`, ties VPWR and VPB to vdd and VGND and VNB to vss, and copies the
+definitions of the cells used. Yosys's own `write_spice` lists pins in the Liberty's order, which
+differs from the kit's subcircuits. The netlist has 27 cells, 11 of them flops.
+
+The `ctl` bench (`python3 -m dipsha.ctl`, no corners) runs three Icarus simulations in its own
+folder and prints the sum of their failed checks. `tb/dipsha_ctl_tb.sv` wires the control logic
+to the model as in the chip, with `tests/cases/ctl_model.par`, and checks the release, the first
+sample, the trim flops in and out of reset, the ready count and reset pulses. `tb/dipsha_ctl_reset_tb.sv`
+holds rst_n low from time 0 and fails on any unknown output at every ck edge after the first, on
+the RTL and on the gate netlist with the kit's functional cell models. Those models run without
+delays because the first ck rise comes 50 ps after rst_n falls. With a 1 ns unit delay the trim
+flops miss that rise and read unknown until the next one. The planted fault
+`tests/faults/ctl_one_flop_sync.patch` leaves one synchroniser flop, and the bench then fails 3
+checks.
+
+The `ctl_flow` bench (`flow/ctl_flow.sh`, no corners) takes the RTL through the stock
+OpenROAD-flow-scripts at `$FLOW_HOME` on sky130hd in `build/ctl_flow/`, with the slow (ss, -40 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, timing repair after the clock tree, and a 5 % derate,
+early and late. It runs the kit's KLayout DRC on the final GDS, times the routed design with its
+extracted parasitics at both corners, and prints `slack_ns` and `violations` (detailed routing,
+antenna and DRC). `flow/ctl/dipsha_ctl.sdc` gives the port budgets with their reasons.
+
+| figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, -40 C |
+|---|---|---|---|
+| ck rises from release to `rst_sync_n` | 2 | 2 | 2 |
+| ck rises from `rst_sync_n` to `ready` | 64 | 64 | 64 |
+| `rst_sync_n` after its ck rise (ns) | 0.48 | 0.78 | 0.40 |
+| `rst_sync_n` ahead of the next ck fall (ns) | 7.86 | 7.55 | 7.93 |
+| rst_n fall to `ready` fall (ns) | 0.59 | 0.87 | 0.42 |
+
+These are from `bench/unit/dipsha_ctl.sp` on the transistor netlist (ngspice, 50 ps maximum
+step, about 100 CPU seconds a corner). The flow gives a worst slack of 0.157 ns (hold at the fast
+corner) and no violation, in about 65 CPU seconds.
+
 ## Tools
 
 | tool | used for |
@@ -273,7 +329,9 @@ both on `tests/cases/model/typ.par` and fails unless the two files are identical
 | Magic 8.3 | drawing and extracting the core (`layout/`) |
 | Netgen and KLayout | LVS and DRC of the core, run by `signoff` |
 | sky130A PDK at `$PDK_ROOT` | devices, models and xschem symbols |
-| Verilator 5 and Icarus Verilog 13 | the real-number model (`make model`) |
+| Verilator 5 and Icarus Verilog 13 | the real-number model (`make model`), and the control logic's bench (Icarus) |
+| Yosys | synthesis of the control logic to sky130_fd_sc_hd |
+| OpenROAD-flow-scripts at `$FLOW_HOME` | place and route of the control logic (`flow/ctl_flow.sh`) |
 | Python 3 with NumPy, pytest and Matplotlib | measurements, their tests and spectrum plots |
 | GNU time (`/usr/bin/time`) | CPU seconds of each run in `make step` |
 | `signoff` | the project's sign-off: it runs the benches at every corner and mismatch sample and judges each figure against `signoff/dipsha.limits.toml` |
@@ -301,7 +359,7 @@ make test
 | `make corners` | every bench at every corner (`runs/corners.txt`), failures too |
 | `make mc` | 30 fixed-seed mismatch samples at ss, 1.62 V, -40 C, with the trimmed records (`runs/mc.csv`) |
 | `make step` | every bench at tt and ss_cold with 20 ps and 50 ps maximum step, with each run's CPU time (`runs/step.txt`) |
-| `make netlist` | xschem netlists of the leaf cells in `build/` |
+| `make netlist` | xschem netlists of the leaf cells, and the control logic's transistor netlist, in `build/` |
 | `make layout` | the drawn core in `build/layout/` (GDS, and the flat extraction with merged fingers that the benches simulate), with the cells' areas |
 | `make picture` | `doc/dipsha_core.png` from the core's GDS |
 | `make pex` | the settle bench on the extracted core at every corner (`runs/pex.txt`) |
