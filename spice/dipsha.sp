@@ -1,11 +1,15 @@
 * DIPSHA top level
 
-* The control logic is not built yet, so rst_n and the trim pins reach the clock generator
-* directly and ready is held low by a tie-off device.
 .subckt dipsha vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy ready vdd vss
-xsha vinp vinn voutp voutn vcm iref ck rst_n trim_x trim_y chy vdd vss dipsha_sha
+xsha vinp vinn voutp voutn vcm iref ck rst_sync_n trim_x_q trim_y_q chy vdd vss dipsha_sha
+xctl ck rst_n trim_x trim_y rst_sync_n trim_x_q trim_y_q ready vdd vss dipsha_ctl
 
-* tie ready low
-xtie ready vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+* estimated wire loads of the control logic's outputs
+cw_rst_sync_n rst_sync_n vss 10f
+cw_trim_x_q trim_x_q vss 10f
+cw_trim_y_q trim_y_q vss 10f
+cw_ready ready vss 10f
 .ends
+
+* control logic as its synthesised netlist of the kit's cells, written by make netlist
+.include ../build/dipsha_ctl.spice
