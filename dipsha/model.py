@@ -45,6 +45,8 @@ LONG_CYCLES = 3967
 LONG_WARMUP = 4
 FULL_SCALE = 0.6
 NOISE_SEED = 20261221
+# a channel that samples further from its clock edge is broken (or inverted)
+MAX_DELAY = 2e-9
 # the step in hold starts at 1 ns with a 100 ps edge
 STEP_END = 1.15e-9
 
@@ -62,7 +64,9 @@ def simulate(folder, runs):
         # keeps ngspice from losing the overridden name.
         if "SIGNOFF_TMAX" in os.environ:
             lines += [f".param tmax={os.environ['SIGNOFF_TMAX']}", ".param model_spare=0"]
-        deck = os.path.join(where, f"{name}.sp")
+        # The deck's name must differ from every file that the benches include by a bare name
+        # (record.sp), because ngspice looks for an include in the run's folder first.
+        deck = os.path.join(where, f"model_{name}.sp")
         with open(deck, "w") as handle:
             handle.write("\n".join(lines + [".end", ""]))
         print(f"model: running the {name} simulation", flush=True)
@@ -102,6 +106,8 @@ def fit_channel(instants, samples, amplitude, frequency):
     basis = np.column_stack([np.ones_like(instants), np.sin(omega * instants), np.cos(omega * instants)])
     (_, in_phase, quadrature), *_ = np.linalg.lstsq(basis, samples, rcond=None)
     delay = math.atan2(quadrature, in_phase) / omega
+    if abs(delay) > MAX_DELAY:
+        raise RecordError(f"sampling instant {delay * 1e12:.0f} ps from its clock edge")
     u = amplitude * np.sin(omega * (instants + delay))
     basis = np.column_stack([np.ones_like(u), u, u ** 2, u ** 3])
     (offset, gain, second, third), *_ = np.linalg.lstsq(basis, samples, rcond=None)
@@ -219,7 +225,7 @@ def trimmed_skew(skew, step_x, step_y):
 
 
 def worst_mismatch_run(path, frequency):
-    """Gain difference and trimmed skew of the recorded mismatch run with the largest image."""
+    """Gain difference, trimmed skew and sample of the recorded mismatch run with the largest image."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
@@ -261,7 +267,8 @@ def long_records(params, step_x, step_y, worst, folder):
     limits = with_mismatch(params, max(GAIN_LIMIT, own_gain), max(SKEW_LIMIT, own_skew))
     sndr, _ = long_record(limits, folder, "long_limits")
     print(f"sndr_db = {sndr:.3f}")
-    gain, skew = worst
+    gain, skew, sample = worst
+    print(f"model: worst recorded mismatch run is sample {sample}, {gain * 100:.4f} % and {skew * 1e12:.2f} ps")
     sndr_worst, sfdr = long_record(with_mismatch(params, gain, skew), folder, "long_worst")
     print(f"sfdr_db = {sfdr:.3f}")
     print(f"sndr_worst_db = {sndr_worst:.3f}")

@@ -5,9 +5,9 @@
 * deck ends it.
 
 .param tck='1/60meg' nwarm=2 rampon=0 tramp=200n tmax=50p
-.param ain=0.6 fin='15/(32*tck)' phin=0 asq=0 vdc=0
+.param ain=0.6 fin='31/(64*tck)' phin=0 asq=0 vdc=0
 .param trimx=0 trimy=0 tstep=1 prelx=0 prely=0 pz=0 nsync=0
-.param first=2 count=32
+.param first=2 count=64
 
 .include ../../spice/dipsha_sha.sp
 .include ../include/stimulus.sp

@@ -76,6 +76,14 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | Loop bench's operating point 6.41 mV (common mode) from the transient's outputs at ff, 1.62 V, 105 C (`loop_op`, make crossings) | Not found. In the clocked transient vbref sits at 1.015 and 1.025 V in X's and Y's holds against 1.039 V at the loop instance's DC operating point (printed by a copy of the loop deck), but giving the loop instance's vbref and vsum the transient's levels through 1 GH did not close the gap (signoff sim, 2026-12-21; no trial deck committed): a fixed source stopped the clocked transient at its first step at tt, ss_cold and ff_cold and left ss_hot at 3.87 mV, and a source that follows its line during the transient read 6.41 mV there and the same figures as before at tt and ss_cold | Not mended; listed in `signoff/pending` |
 | The loop transient stopped at its first time point ("timestep too small") with the first form of those equivalents | Each switch of each channel had its own inductor, and for the switches of the other phase the node between the inductor and a 1e18 ohm resistor had no other path | One source and one inductor per switch and side, shared by the two channels through 1 ohm and 1e18 ohm, as for the summing nodes |
 
+## Model bench
+
+| failure | cause | fix |
+|---|---|---|
+| The noise analysis of the hold found no operating point (gmin and source stepping failed, then a transient operating point ran for minutes) | A noise analysis makes BSIM4 give every device its own source and drain nodes, and with those the clocked part of the loop deck (the next-stage bank's precharge switch against its gate source) is singular at the default gmin of 1e-12 S. The same failure came with and without a `reset` before the analysis, and with rshunt of 1e12 ohm | gmin of 1e-10 S for the noise analysis alone, which converges in seconds and makes no noise of its own; rshunt also converged at 1e9 ohm but its resistors are noisy |
+| The transistor record of the model bench ran for 25 CPU minutes with nothing in its log and its memory growing | Its deck was named record.sp in the run's folder, and the sine deck includes the record's timing as `record.sp`, which ngspice looks for in the run's folder first, so the deck included itself | The model bench's decks are named model_NAME.sp |
+| Loop figures differed between a hand run and signoff's run of the same deck (outputs 0.984 V against 0.917 V) | The hand run lacked signoff's start-up file, which sets `ngbehavior=hsa` | Hand runs take signoff's `.spiceinit` through SPICE_USERINIT_DIR |
+
 ## Whole circuit
 
 | failure | cause | fix |
