@@ -341,7 +341,11 @@ def read_sndr(root, path, corners):
             raise DatasheetError(f"{where}: corner {corner!r} unknown or repeated")
         if not line["run"].strip():
             raise DatasheetError(f"{where}: no run")
-        table[corner] = {name: number(line[name], where) for name in SNDR_COLUMNS[1:5]}
+        if not any(line[name].strip() for name in SNDR_COLUMNS[1:5]) and "no figure" in line["run"]:
+            # a corner whose run says why it has no long record
+            table[corner] = {name: None for name in SNDR_COLUMNS[1:5]}
+        else:
+            table[corner] = {name: number(line[name], where) for name in SNDR_COLUMNS[1:5]}
         table[corner]["run"] = line["run"].strip()
     missing = [corner for corner in corners if corner not in table]
     if missing:

@@ -162,19 +162,50 @@ def settling_part(folder, channel):
     return slew, tau
 
 
+def noise_converged(folder, channel):
+    """Whether the noise analysis of a channel's hold found its operating point by stepping.
+
+    Where gmin and source stepping both fail, ngspice falls back to a transient operating point,
+    which leaves the clocked part of the deck somewhere else and the noise figure meaningless.
+    """
+    text = open(os.path.join(folder, "hold", "hold.log")).read().replace("\r", "\n")
+    start = text.find(f"channel {channel} feedback factor")
+    end = text.find(f"channel {channel} output noise")
+    if start < 0 or end < start:
+        raise RecordError(f"the hold's log shows no noise analysis of channel {'XY'[channel]}")
+    return "source stepping failed" not in text[start:end]
+
+
+def echoed_noise(folder, channel):
+    """Output noise of a channel's hold, V rms, as the loop deck echoed it."""
+    text = open(os.path.join(folder, "hold", "hold.log")).read()
+    values = re.findall(rf"^channel {channel} output noise (\S+) V rms\s*$", text, re.M)
+    if len(values) != 1:
+        raise RecordError(f"the hold echoed channel {'XY'[channel]}'s noise {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError as error:
+        raise RecordError(f"the hold's noise of channel {'XY'[channel]} reads {values[0]!r}") from error
+
+
 def hold_part(folder, temperature):
     """The amplifier's part: loop gain, offsets, noise and settling in hold."""
     hold = {}
+    # A noise analysis without its operating point gives no noise figure; the agreement, which
+    # runs the model with its noise off, does not need one.
+    converged = all(noise_converged(folder, channel) for channel in (0, 1))
+    if not converged:
+        print("model: the noise analysis of the hold found no operating point, so this corner has no noise figure")
     for name, channel in (("x", 0), ("y", 1)):
         loop = 10 ** (printed(folder, "hold", f"loop_{name}_db") / 20)
         beta = printed(folder, "hold", f"beta_{name}")
-        amplifier_noise = printed(folder, "hold", f"noise_{name}_uv") * 1e-6
+        amplifier_noise = echoed_noise(folder, channel)
         sampling_noise = 2 * BOLTZMANN * (temperature + 273.15) / (beta * CS)
         slew, tau = settling_part(folder, channel)
         hold[name] = {
             "gain": loop / (1 + loop),
             "offset": printed(folder, "hold", f"offset_{name}_mv") * 1e-3,
-            "noise": math.sqrt(amplifier_noise ** 2 + sampling_noise),
+            "noise": math.sqrt(amplifier_noise ** 2 + sampling_noise) if converged else None,
             "slew": slew,
             "tau": tau,
         }
@@ -187,7 +218,8 @@ def parameters(sampler, hold, step_x, step_y, tck):
     tau = max(hold["x"]["tau"], hold["y"]["tau"])
     params = {"tck": tck, "pin_trim_x": 0, "pin_trim_y": 0, "trim_step_x": step_x, "trim_step_y": step_y,
               "slew": slew, "tau": tau, "vlin": slew * tau, "thold": tck - HOLD_START - READ_AHEAD,
-              "noise": max(hold["x"]["noise"], hold["y"]["noise"]), "seed": NOISE_SEED}
+              "noise": None if hold["x"]["noise"] is None else max(hold["x"]["noise"], hold["y"]["noise"]),
+              "seed": NOISE_SEED}
     for name in ("x", "y"):
         params[f"gain_{name}"] = sampler[name]["gain"] * hold[name]["gain"]
         params[f"offset_{name}"] = hold[name]["offset"]
@@ -300,13 +332,16 @@ def measure(folder):
     print(f"tau_ps = {params['tau'] * 1e12:.1f}")
     # The noise is an estimate: .noise of the hold plus the sampling kT/C, since ngspice's
     # devices are silent in a transient.
-    print(f"noise_uv = {params['noise'] * 1e6:.1f}")
-    write_params(os.path.join(folder, "model.par"), {**with_stimulus(params, 0.0, 0, 1, 0.0, 1.0),
-                                                     "trelease": tck})
+    if params["noise"] is not None:
+        print(f"noise_uv = {params['noise'] * 1e6:.1f}")
+        write_params(os.path.join(folder, "model.par"), {**with_stimulus(params, 0.0, 0, 1, 0.0, 1.0),
+                                                         "trelease": tck})
 
     if not spectra:
         agreement(params, folder)
     if worst is not None:
+        if params["noise"] is None:
+            raise RecordError("the long records need the noise of the hold, which this corner lacks")
         long_records(params, step_x, step_y, worst, folder)
 
 

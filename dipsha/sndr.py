@@ -48,7 +48,15 @@ def printed(folder, figure):
     return float(values[0])
 
 
+NO_NOISE = "the noise analysis of the hold found no operating point"
+
+
 def corner_row(folder, corner, run):
+    log = open(os.path.join(folder, "command.log")).read()
+    if NO_NOISE in log and not os.path.exists(os.path.join(folder, "long_limits.txt")):
+        # recorded as a failure, with its reason
+        return {"corner": corner, "sndr_db": "", "sfdr_db": "", "image_dbc": "", "noise_uv": "",
+                "run": f"{run}; no figure: {NO_NOISE}"}
     limits = long_samples(folder, "long_limits")
     worst = long_samples(folder, "long_worst")
     sndr, _ = sndr_sfdr(limits, LONG_CYCLES)

@@ -42,7 +42,10 @@ of the order of work that will cover it.
        SFDR stretch row can never pass.
      - stretch row void
      - SFDR from a second model run carrying the worst recorded mismatch run.
-     - Not yet: model bench (third step).
+     - Model bench at ss_hot: its second 8192-sample record carries the gain difference and
+       trimmed skew of the mismatch run in ``runs/mc.csv`` with the largest image (sample 11,
+       0.0031 % and 4.96 ps) and prints ``sfdr_db`` (66.7 dBc, signoff sim of 2026-12-22); a
+       missing or garbled record fails the bench (``tests/test_modelbench.py``).
    * - R5
      - 2 mV sigma of offset difference fails a 30-seed set 8 % of the time.
      - degrades offset_diff
@@ -84,7 +87,13 @@ of the order of work that will cover it.
      - The noise line misstated its basis.
      - cosmetic
      - 0.3 mV total with Cc at least 0.5 pF.
-     - Not yet: model bench noise estimate (third step). Cc is 0.74 pF a side.
+     - Model bench at every corner: ``.noise`` of the hold in the loop deck, with its floating
+       nodes at their transient levels, plus the sampling 2kT/(βCs) with β from the same deck.
+       The estimate is 0.477 mV at tt and 0.513 mV at ss_hot (signoff sim of 2026-12-22), over the
+       0.3 mV budget although Cc is 0.80 pF a side: the amplifier's channel noise integrated over
+       its closed-loop band dominates (the folding sinks, the folding PMOS sources, the input
+       pair and the NMOS cascodes, each pair 0.18 to 0.31 mV). The SNDR row misses by 0.14 dB
+       as a result (``signoff/pending``).
    * - R12
      - PMOS input pairs cannot meet the offset budget, and standard PMOS has no headroom at ss_cold.
      - blocks offset_diff

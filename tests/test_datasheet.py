@@ -214,3 +214,16 @@ def test_a_paused_reference_reads_its_settled_level():
     warped, values = after_pauses([0, 1, 2, 2, 2, 3], [0, 1, 2, 5, 9, 9])
     assert np.array_equal(warped, [0, 1, 2, 3])
     assert np.array_equal(values, [0, 1, 9, 9])
+
+
+def test_a_corner_without_a_long_record_needs_its_reason(project):
+    lines = (project / "runs" / "sndr.csv").read_text().splitlines()
+    ff_cold = next(number for number, line in enumerate(lines) if line.startswith("ff_cold,"))
+    lines[ff_cold] = 'ff_cold,,,,,"make sndr; no figure: the noise analysis of the hold found no operating point"'
+    (project / "runs" / "sndr.csv").write_text("\n".join(lines) + "\n")
+    text, _ = build(str(project))
+    assert "no figure: the noise analysis" in text
+    lines[ff_cold] = 'ff_cold,,,,,"make sndr"'
+    (project / "runs" / "sndr.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError):
+        build(str(project))

@@ -128,3 +128,53 @@ def test_image_reads_its_level():
     index = np.arange(count)
     samples = np.sin(2 * math.pi * signal * index / count) + 1e-3 * np.sin(2 * math.pi * (count // 2 - signal) * index / count + 0.4)
     assert sndr.image_dbc(samples, signal) == pytest.approx(-60.0, abs=0.01)
+
+
+def write_hold_log(folder, text):
+    os.makedirs(os.path.join(folder, "hold"), exist_ok=True)
+    with open(os.path.join(folder, "hold", "hold.log"), "w") as handle:
+        handle.write(text)
+
+
+@pytest.mark.parametrize("failed_channel", [0, 1])
+def test_noise_without_an_operating_point_is_caught_on_its_own_channel(tmp_path, failed_channel):
+    parts = []
+    for channel in (0, 1):
+        stepping = "Warning: source stepping failed\r\nNote: Transient op started\n" if channel == failed_channel else \
+            "Note: Dynamic gmin stepping completed\n"
+        parts.append(f"channel {channel} feedback factor 0.71\n{stepping}channel {channel} output noise 0.0005 V rms\n")
+    write_hold_log(str(tmp_path), "".join(parts))
+    assert model.noise_converged(str(tmp_path), failed_channel) is False
+    assert model.noise_converged(str(tmp_path), 1 - failed_channel) is True
+
+
+def test_hold_log_without_a_noise_analysis_fails(tmp_path):
+    write_hold_log(str(tmp_path), "channel 0 feedback factor 0.71\n")
+    with pytest.raises(RecordError):
+        model.noise_converged(str(tmp_path), 0)
+
+
+def test_echoed_noise_reads_its_channel(tmp_path):
+    write_hold_log(str(tmp_path), "channel 0 output noise 0.000464 V rms\nchannel 1 output noise 0.000512 V rms\n")
+    assert model.echoed_noise(str(tmp_path), 0) == pytest.approx(464e-6)
+    assert model.echoed_noise(str(tmp_path), 1) == pytest.approx(512e-6)
+
+
+@pytest.mark.parametrize("text", ["", "channel 0 output noise nan-ish V rms\n",
+                                  "channel 0 output noise 1e-4 V rms\nchannel 0 output noise 2e-4 V rms\n"])
+def test_missing_or_garbled_noise_fails(tmp_path, text):
+    write_hold_log(str(tmp_path), text)
+    with pytest.raises(RecordError):
+        model.echoed_noise(str(tmp_path), 0)
+
+
+def test_corner_without_noise_is_recorded_with_its_reason(tmp_path):
+    (tmp_path / "command.log").write_text(f"model: {sndr.NO_NOISE}, so this corner has no noise figure\n")
+    row = sndr.corner_row(str(tmp_path), "ff_cold", "make sndr")
+    assert row["sndr_db"] == "" and "no figure" in row["run"]
+
+
+def test_corner_without_records_or_reason_fails(tmp_path):
+    (tmp_path / "command.log").write_text("noise_uv = 477.0\n")
+    with pytest.raises(RecordError):
+        sndr.corner_row(str(tmp_path), "tt", "make sndr")

@@ -410,7 +410,6 @@ foreach channel 0 1
   option gmin=1e-12
   let holdnoise = onoise_total
   echo "channel $channel output noise $&holdnoise V rms"
-  set noise$channel = "$&holdnoise"
 
   * 1.2 V step in hold, for the slewing and settling of the model
   alterparam vstep=1.2
@@ -432,12 +431,10 @@ let headroom_v = $worst_stack
 let load_switch_ohm = $worst_load
 let beta_x = $beta0
 let beta_y = $beta1
-let noise_x_uv = 1e6*$noise0
-let noise_y_uv = 1e6*$noise1
 let loop_x_db = $dcgain0
 let loop_y_db = $dcgain1
 let offset_x_mv = 1e3*$offset0
 let offset_y_mv = 1e3*$offset1
 print pm_deg pm_cm_deg op_dist_mv s3_ohm tail_vds_v steer_vds_v headroom_v load_switch_ohm
-print beta_x beta_y noise_x_uv noise_y_uv loop_x_db loop_y_db offset_x_mv offset_y_mv
+print beta_x beta_y loop_x_db loop_y_db offset_x_mv offset_y_mv
 .endc

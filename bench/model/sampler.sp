@@ -32,9 +32,9 @@ cw_vinn vinn 0 30f
 cw_vsum vsum 0 30f
 
 * loads of the amplifier's and the CMFB's phases and bias lines
-cl_ex ex 0 45f
+cl_ex ex 0 25f
 cl_ex_b ex_b 0 45f
-cl_ey ey 0 45f
+cl_ey ey 0 25f
 cl_ey_b ey_b 0 45f
 cl_c1 c1 0 35f
 cl_c1_b c1_b 0 35f
@@ -47,16 +47,24 @@ cl_vbn vbn 0 1p
 cl_vbref vbref 0 1p
 
 * amplifier stand-in
-* Gain 1e5 and 500 MHz unity-gain frequency, closed on the channel in hold (hx or hy), with the
-* input pair's gate capacitance on each summing node and an output that drives the banks stiffly.
-* Its only job is to keep the summing nodes at their level so that the held values are the
-* charge that the samplers took.
-.param gmsa = '2*3.14159265*500meg*1p' rsa = '1e5/gmsa'
-cpair_sxp sxp 0 0.26p
-cpair_sxn sxn 0 0.26p
-cpair_syp syp 0 0.26p
-cpair_syn syn 0 0.26p
-bsa 0 sa i = gmsa*((v(sxn) - v(sxp))*v(hx) + (v(syn) - v(syp))*v(hy))/v(vdd)
+* The amplifier's own input stage on the summing nodes, kit devices sized and drawn as in
+* dipsha_amp: both pairs on shared drains, a steered tail from vbn. The summing nodes' load while
+* S2 opens sets the sampling instant (a plain 0.26 pF in place of the idle pair moved it by 9 ps
+* at tt), so it must be the pair itself. The drains sit at the folding level through ammeters, and
+* the difference of their currents drives an ideal integrator of 1 pF, for a unity-gain frequency
+* of 500 MHz or more and a gain of about 1e5, whose output drives the banks stiffly.
+xpxp fp sxp csx 0 sky130_fd_pr__nfet_01v8 L=1 W=46 nf=8 ad=6.67 as=13.34 pd=48.32 ps=96.64
+xpxn fn sxn csx 0 sky130_fd_pr__nfet_01v8 L=1 W=46 nf=8 ad=6.67 as=13.34 pd=48.32 ps=96.64
+xpyp fp syp csy 0 sky130_fd_pr__nfet_01v8 L=1 W=46 nf=8 ad=6.67 as=13.34 pd=48.32 ps=96.64
+xpyn fn syn csy 0 sky130_fd_pr__nfet_01v8 L=1 W=46 nf=8 ad=6.67 as=13.34 pd=48.32 ps=96.64
+xstx tail ex csx 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
+xsty tail ey csy 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24
+xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+bfold fold 0 v = v(vdd) - 0.33
+vfp fold fp 0
+vfn fold fn 0
+.param rsa = '1e5/(2*3.14159265*500meg*1p)'
+bsa 0 sa i = i(vfn) - i(vfp)
 rsa sa 0 {rsa}
 csa sa 0 1p
 bsap sap 0 v = v(vcm) + v(sa)/2

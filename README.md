@@ -100,7 +100,7 @@ model, the control logic), are listed with their reasons in `signoff/pending`.
 | rst_n | in | low re-phases the clock generator without stopping it: every phase keeps running, so the outputs, cmc and the boost capacitors stay refreshed. Release it while ck is high, at least 2 ns before a falling edge and at least one period after it fell; channel X then tracks for the period after that edge and takes the first sample at its end |
 | trim_x, trim_y | in | high adds the trim step (10 ps at tt) to that channel's sampling edge |
 | chy | out | high while channel Y is held |
-| ready | out | held low until the control logic is built |
+| ready | out | high from the 64th ck rise after the synchronised release (1.07 us), low at once while rst_n is low |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 105 C |
 
 ## Design
@@ -124,7 +124,8 @@ the others from their schematics.
 | `dipsha_bias` | cascode bias from iref, vsum from a replica of an input-pair device through a PMOS follower with a 4 pF MIM |
 | `dipsha_clkgen` | divide-by-2 that keeps toggling in reset and is loaded on release, one gate and one driver per channel for the sampling edge, resistor-capacitor windows, overlapped steering, two CMFB sets, and per channel a trim stage (an inverter, 830 ohm of `res_high_po` and a MIM and NMOS capacitor bank switched onto its node, then a mid-threshold inverter). It is drawn from sub-cells of its own (`xschem/dipsha_clkgen_*.sch`) |
 | `dipsha_sha` (`spice/dipsha_sha.sp`) | the five blocks with an estimated wire load on every net between them, except cmc, which lies wholly inside the drawn core |
-| `dipsha` (`spice/dipsha.sp`) | the pins above |
+| `dipsha_timing` (`spice/dipsha_sha.sp`) | the clock generator with the estimated wire loads of its phases, which the model bench's sampler simulation uses too |
+| `dipsha` (`spice/dipsha.sp`) | the pins above: `dipsha_sha` with the control logic `dipsha_ctl` as its synthesised netlist of sky130_fd_sc_hd cells at transistor level, which synchronises rst_n, latches the trim pins in reset and drives ready |
 
 The idle input pair has no tail current and its summing nodes sit at vsum through S2, so it keeps
 no memory of the last sample it amplified. The changes against the published 0.18 um design are these:
@@ -163,6 +164,32 @@ the same edges.
 | `loop` | loop gain in hold by voltage and current injection at the amplifier outputs, channel X and Y, differential and common mode; every node that floats in hold takes its level from a transient of the same deck: the summing nodes, cmc and the top plates of the on switches' boost capacitors as the DC equivalent of their capacitors (the transient's voltage across each, in series with 1 GH), the switches' gates through 1 Gohm; each pair is passed as its mean and its difference, and a crossing that is not found prints a margin of -1000 deg | `pm_deg`, `pm_cm_deg`, `s3_ohm`, `op_dist_mv`, `tail_vds_v`, `steer_vds_v`, `headroom_v`, `load_switch_ohm` |
 | `startup` | 200 ns supply ramp with the clock running and a DC input; the final value of each channel is the mean of its samples among the last 16, which must lie within 0.1 LSB of each other or the bench fails | `ready_ns` |
 | `match` | one transient a sample (`bench/match.sp`, run by `python3 -m dipsha.match`): per-channel sine fit of a 16-sample record of 7 cycles, then one edge of each channel with its trim pin high | `offset_diff_mv`, `gain_diff_pct`, `skew_ps`, `skew_trim_ps`, `trim_step_x_ps`, `trim_step_y_ps` |
+| `model` | `python3 -m dipsha.model`, three ngspice runs side by side and the model under Verilator and Icarus (below) | `agree_lsb` at every corner; `sndr_db`, `sfdr_db`, `sndr_worst_db` at ss_hot; the model's parameters |
+| `ctl` | `python3 -m dipsha.ctl`: the control logic's self-checking testbench with the model, and the reset test on its RTL and gate netlist, under Icarus | `failures` |
+| `ctl_flow` | `flow/ctl_flow.sh`: the control logic through OpenROAD-flow-scripts on sky130hd, slow and fast corners with a 5 % derate | `slack_ns`, `violations` |
+
+The sine and startup benches run the top level, `dipsha`, with the control logic acting, so
+their reset is released two periods earlier than in the others: the synchroniser passes it on at
+the second ck rise, and channel X still takes sample 0 at the same edge.
+
+The model bench makes the model's parameters at each corner from three ngspice runs, which go
+side by side in the corner's folder:
+
+| run | deck | gives |
+|---|---|---|
+| samplers | `bench/model/sampler.sp`: both samplers, the clock generator with its phase loads (`dipsha_timing`) and the bias generator, with an amplifier stand-in (gain 1e5, 500 MHz) closing each channel in hold, on the sine of the transistor record (64 samples of 31 cycles), then one trimmed edge of each channel | per channel gain, skew, hd2 and hd3 from a fit of o + G·(u + hd2·u² + hd3·u³) with u = ain·sin(ω(t + skew)); the trim steps at S2's gate |
+| hold | `bench/include/loop.sp`, the loop bench itself | the loop gain at 1 kHz (gain T/(1+T)), each channel's held offset in the clocked transient with the input at zero, the feedback factor, the output noise of the hold from `.noise` with the floating nodes at their transient levels, and a 1.2 V step in series with the outputs in hold, whose recovery gives the slew rate and the linear time constant |
+| record | `bench/include/sine.sp`, the sine bench without its device-voltage monitor | the 64-sample transistor record |
+
+The noise of a held sample is an estimate: the `.noise` output of the hold plus the sampling
+2kT/(βCs), because ngspice's devices are silent in a transient. `agree_lsb` is the rms
+difference between the model's held values, with its noise off, and the record's, over the same
+64 samples. At ss_hot the model then runs two records of 8192 samples at 3967 cycles. The first
+sets the channels' gain difference at 0.1 % and their skew at 6 ps (or keeps their own, where a
+corner's block simulations give more than that, after the trim) and prints `sndr_db`; the second
+carries the mismatch run of `runs/mc.csv` with the largest image and prints `sfdr_db` and
+`sndr_worst_db`. `make sndr` runs the block simulations and the long records at every corner,
+without the transistor record, and writes `runs/sndr.csv` and the ss_hot spectrum.
 
 The trim step of each channel is measured at S2's gate, where it acts. With k the untrimmed skew
 and s the step of the channel that samples early, `skew_trim_ps` is min(|k|, ||k| - s|). `make mc`
