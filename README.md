@@ -97,7 +97,7 @@ model, the control logic), are listed with their reasons in `signoff/pending`.
 | vcm | in | common-mode reference, vdd/2 |
 | iref | in | 20 uA reference current into the bias generator |
 | ck | in | 60 MHz master clock |
-| rst_n | in | low re-phases the clock generator without stopping it: every phase keeps running, so the outputs, cmc and the boost capacitors stay refreshed. Release it while ck is high, at least 2 ns before a falling edge and at least one period after it fell; channel X then tracks for the period after that edge and takes the first sample at its end |
+| rst_n | in | low re-phases the clock generator without stopping it: every phase keeps running, so the outputs, cmc and the boost capacitors stay refreshed. The control logic synchronises its release in two ck rises, so it may rise at any time; the divider loads at the ck fall after the second rise, and channel X tracks for the period after that edge and takes the first sample at its end |
 | trim_x, trim_y | in | high adds the trim step (10 ps at tt) to that channel's sampling edge |
 | chy | out | high while channel Y is held |
 | ready | out | high from the 64th ck rise after the synchronised release (1.07 us), low at once while rst_n is low |
@@ -342,6 +342,13 @@ antenna and DRC). `flow/ctl/dipsha_ctl.sdc` gives the port budgets with their re
 | `rst_sync_n` after its ck rise (ns) | 0.48 | 0.78 | 0.40 |
 | `rst_sync_n` ahead of the next ck fall (ns) | 7.86 | 7.55 | 7.93 |
 | rst_n fall to `ready` fall (ns) | 0.59 | 0.87 | 0.42 |
+
+The top level `dipsha` (`spice/dipsha.sp`) places this netlist between the pins and `dipsha_sha`:
+`rst_sync_n` drives the clock generator's reset input and `trim_x_q` and `trim_y_q` its trim inputs.
+The clock generator keeps its own release flop, which now only turns the synchronised rising edge
+into the one-period load window at the next ck fall. The sine, startup and model benches run the
+top level with the logic acting; the sine at tt then reads 80.85 dB and 5.533 mW (signoff sim of
+2026-12-22), against 80.8 dB and 5.52 mW without it.
 
 These are from `bench/unit/dipsha_ctl.sp` on the transistor netlist (ngspice, 50 ps maximum
 step, about 100 CPU seconds a corner). The flow gives a worst slack of 0.157 ns (hold at the fast
