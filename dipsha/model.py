@@ -47,6 +47,7 @@ FULL_SCALE = 0.6
 NOISE_SEED = 20261221
 # a channel that samples further from its clock edge is broken (or inverted)
 MAX_DELAY = 2e-9
+NO_NOISE = "the noise analysis of the hold found no operating point"
 # the step in hold starts at 1 ns with a 100 ps edge
 STEP_END = 1.15e-9
 
@@ -84,16 +85,24 @@ def simulate(folder, runs):
         raise RecordError(f"ngspice failed in the {', '.join(failed)} simulation; see its log")
 
 
-def printed(folder, name, figure):
-    """A figure that a run printed as 'figure = value', exactly once."""
-    text = open(os.path.join(folder, name, f"{name}.log")).read()
-    values = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", text, re.M)
+def logged_value(path, pattern, what):
+    """The one number that a log holds in the single group of `pattern`, or RecordError."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from error
+    values = re.findall(pattern, text, re.M)
     if len(values) != 1:
-        raise RecordError(f"{name} printed {figure} {len(values)} times")
+        raise RecordError(f"{path}: {what} found {len(values)} times")
     try:
         return float(values[0])
     except ValueError as error:
-        raise RecordError(f"{name}: {figure} = {values[0]!r}") from error
+        raise RecordError(f"{path}: {what} reads {values[0]!r}") from error
+
+
+def printed(folder, name, figure):
+    """A figure that a run printed as 'figure = value', exactly once."""
+    return logged_value(os.path.join(folder, name, f"{name}.log"), rf"^{figure}\s*=\s*(\S+)\s*$", figure)
 
 
 def fit_channel(instants, samples, amplitude, frequency):
@@ -178,14 +187,8 @@ def noise_converged(folder, channel):
 
 def echoed_noise(folder, channel):
     """Output noise of a channel's hold, V rms, as the loop deck echoed it."""
-    text = open(os.path.join(folder, "hold", "hold.log")).read()
-    values = re.findall(rf"^channel {channel} output noise (\S+) V rms\s*$", text, re.M)
-    if len(values) != 1:
-        raise RecordError(f"the hold echoed channel {'XY'[channel]}'s noise {len(values)} times")
-    try:
-        return float(values[0])
-    except ValueError as error:
-        raise RecordError(f"the hold's noise of channel {'XY'[channel]} reads {values[0]!r}") from error
+    return logged_value(os.path.join(folder, "hold", "hold.log"), rf"^channel {channel} output noise (\S+) V rms\s*$",
+                        f"channel {'XY'[channel]}'s noise")
 
 
 def hold_part(folder, temperature):
@@ -195,7 +198,7 @@ def hold_part(folder, temperature):
     # runs the model with its noise off, does not need one.
     converged = all(noise_converged(folder, channel) for channel in (0, 1))
     if not converged:
-        print("model: the noise analysis of the hold found no operating point, so this corner has no noise figure")
+        print(f"model: {NO_NOISE}, so this corner has no noise figure")
     for name, channel in (("x", 0), ("y", 1)):
         loop = 10 ** (printed(folder, "hold", f"loop_{name}_db") / 20)
         beta = printed(folder, "hold", f"beta_{name}")

@@ -7,12 +7,11 @@ model bench with DIPSHA_MODEL_SPECTRA=1, one subfolder a corner; RUN names the r
 import csv
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
-from .model import LONG_COUNT, LONG_CYCLES
+from .model import LONG_COUNT, LONG_CYCLES, NO_NOISE, logged_value
 from .records import RecordError
 from .spectrum import sndr_sfdr
 from .spectrumplot import plot_spectrum
@@ -39,18 +38,6 @@ def image_dbc(samples, signal_bin):
     return 10 * math.log10(power[samples.size // 2 - signal_bin] / power[signal_bin])
 
 
-def printed(folder, figure):
-    """A figure that the model bench printed in its log, exactly once."""
-    text = open(os.path.join(folder, "command.log")).read()
-    values = re.findall(rf"^{figure} = (\S+)$", text, re.M)
-    if len(values) != 1:
-        raise RecordError(f"{folder}: {figure} printed {len(values)} times")
-    return float(values[0])
-
-
-NO_NOISE = "the noise analysis of the hold found no operating point"
-
-
 def corner_row(folder, corner, run):
     log = open(os.path.join(folder, "command.log")).read()
     if NO_NOISE in log and not os.path.exists(os.path.join(folder, "long_limits.txt")):
@@ -61,9 +48,10 @@ def corner_row(folder, corner, run):
     worst = long_samples(folder, "long_worst")
     sndr, _ = sndr_sfdr(limits, LONG_CYCLES)
     _, sfdr = sndr_sfdr(worst, LONG_CYCLES)
+    noise = logged_value(os.path.join(folder, "command.log"), r"^noise_uv = (\S+)$", "noise_uv")
     return {"corner": corner, "sndr_db": f"{sndr:.2f}", "sfdr_db": f"{sfdr:.2f}",
             "image_dbc": f"{image_dbc(limits, LONG_CYCLES):.2f}",
-            "noise_uv": f"{printed(folder, 'noise_uv'):.1f}", "run": run}
+            "noise_uv": f"{noise:.1f}", "run": run}
 
 
 def main(argv):
