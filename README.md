@@ -17,8 +17,12 @@ sharing (Sections II and III, Fig. 4, 7 and 9 of that paper), to SKY130.
             +-> sampler Y: the same ------------------------------------------ sy--+  ^ |    (1.5 pF a side)
  vcm -------------------------------------------------------------------> cmfb ----cmc |
  iref -> bias: vbp vbpc vbnc vbn vbref vsum -> amp, cmfb, samplers                       |
- ck, rst_n, trim_x, trim_y -> clkgen -> phases of X and Y, steering, cmfb phases, chy    |
+ ck, rst_n, trim_x, trim_y -> ctl: 2-flop sync, trim latch, ready counter -------> ready |
+      ck, rst_sync_n, trim_x_q, trim_y_q -> clkgen -> phases of X and Y, cmfb phases, chy |
             +--------------------------------------------------------------------------+
+
+ model: dipsha_model.sv, v[k] = (1 + g_c) s_c(x(kT + tau_c)) + o_c + e_settle + n[k], with its
+        parameters from the samplers, the hold and .noise at each corner (model bench)
 ```
 
 ## Results
