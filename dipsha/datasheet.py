@@ -184,7 +184,7 @@ generator, the bias generator and the reference inputs.
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. No transistor
 figure above includes noise. The model adds seeded Gaussian noise to every held sample, and its
-level is an estimate from `.noise` analyses of the sampler and of the amplifier in hold, not a
+level is an estimate, the `.noise` output of the amplifier in hold plus the sampling kT/C, not a
 measurement of the clocked circuit. The table gives that estimate at every corner beside the
 model's long spectra at 29.06 MHz (`make sndr`).
 
@@ -206,8 +206,8 @@ sampling edges come from the master clock's falling edge as in that paper's cloc
 | item | published SHA | DIPSHA | reason |
 |---|---|---|---|
 | rate | 100 MS/s a channel, 200 MS/s held | 30 MS/s a channel, 60 MS/s held | The line-scan camera needs 60 MS/s. Its hold leaves about 15.2 ns for settling within 0.59 mV, which the 1.8 V devices of SKY130 can reach at 1.62 V and -40 C. |
-| sampling capacitor | not given in the text | 1.0 pF MIM a side | Sampling and amplifier noise stay within 0.3 mV rms, and the feedback factor stays at 0.75 or more against the input pair's gate capacitance. |
-| compensation | 1.2 pF cascode capacitor | 0.80 pF cascode capacitor a side | At least 0.5 pF keeps the amplifier's noise in hold within budget, and 0.80 pF keeps the phase margin in hold above 60 degrees at ff_cold on the extracted core. |
+| sampling capacitor | not given in the text | 1.0 pF MIM a side | The sampling kT/C stays near 0.12 mV rms, and the feedback factor stays near 0.75 against the input pair's gate capacitance. The amplifier's noise in hold, not the capacitor, sets the noise estimate below. |
+| compensation | 1.2 pF cascode capacitor | 0.80 pF cascode capacitor a side | 0.80 pF keeps the phase margin in hold above 60 degrees at ff_cold on the extracted core. The plan's floor of 0.5 pF for the amplifier's noise in hold is met, but the noise estimate is 0.41 to 0.51 mV against a budget of 0.3 mV. |
 | input pairs | two switched pairs | two NMOS pairs of 46 um2 a device | The pairs' offsets do not cancel, and this area gives 1.5 mV sigma of offset difference at the output. A standard PMOS pair would need about 120 um2 a device for the same figure. |
 | switches | gate-bootstrapped input switches | S1 bootstrapped, S2 driven to vsum + vdd through a cascoded pull-down, S3 bootstrapped from the output side | A plain transmission gate passing a level near mid-supply has kilo-ohms of resistance at ss, 1.62 V, -40 C. |
 | delay trim | two pins, four RC steps of 30 ps, for the alignment of the clock phases | one pin a channel, a 10 ps RC step | The trim corrects the skew between the channels. It must take 15 ps to within 6 ps, so the step must lie between 9 and 12 ps at ss_cold, and a 30 ps step cannot. |

@@ -60,6 +60,9 @@ def simulate(folder, runs):
         os.makedirs(where, exist_ok=True)
         lines = [f"DIPSHA model bench, {name}", f".include {os.environ['SIGNOFF_HEADER']}",
                  f".include {os.environ['SIGNOFF_NETLIST']}"]
+        # the loop deck runs the model's part of the hold only when asked
+        if name == "hold":
+            lines.append(".param modelpart=1")
         lines += [f".include {DECKS[name]}"]
         # A maximum step given with signoff's --at overrides the deck's; the spare .param after it
         # keeps ngspice from losing the overridden name.

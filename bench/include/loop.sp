@@ -154,6 +154,9 @@ iprobx 0 xac.xsx.ap dc 0 ac {iprobe*(1 - holdy)}
 iproby 0 xac.xsy.ap dc 0 ac {iprobe*holdy}
 iprobl 0 lcapp dc 0 ac {iprobe}
 
+* the model bench sets modelpart = 1 for the feedback factor, the noise and the step in hold
+vinfomodel infomodel 0 {modelpart}
+
 .tran {tmax} {ts0 + 8*tck} 0 {tmax}
 
 .control
@@ -161,6 +164,8 @@ set num_threads=1
 save all
 run
 set tranplot = $curplot
+let modelrun = v(infomodel)[0]
+set modelpart = "$&modelrun"
 set dottv = ".tv"
 set sfx3tp = ".s3tp"
 set sfx3tn = ".s3tn"
@@ -387,38 +392,41 @@ foreach channel 0 1
   alterparam im=0
   alterparam cm=0
 
-  * feedback factor at 1 kHz, from the summing nodes against the outputs
-  alterparam vm=1
-  reset
-  ac lin 1 1k 1k
-  if $channel = 0
-    let beta = abs((v(xac.sxp) - v(xac.sxn))/(v(lvoutp) - v(lvoutn)))
-  else
-    let beta = abs((v(xac.syp) - v(xac.syn))/(v(lvoutp) - v(lvoutn)))
+  * the model's part of the hold: feedback factor, noise and a step
+  if $modelpart > 0.5
+    * feedback factor at 1 kHz, from the summing nodes against the outputs
+    alterparam vm=1
+    reset
+    ac lin 1 1k 1k
+    if $channel = 0
+      let beta = abs((v(xac.sxp) - v(xac.sxn))/(v(lvoutp) - v(lvoutn)))
+    else
+      let beta = abs((v(xac.syp) - v(xac.syn))/(v(lvoutp) - v(lvoutn)))
+    end
+    echo "channel $channel feedback factor $&beta"
+    set beta$channel = "$&beta"
+    alterparam vm=0
+
+    * output noise of the hold
+    * The noise analysis gives every device its source and drain nodes, with which the clocked
+    * part of the deck finds no operating point at the default gmin of 1e-12 S; 1e-10 S, which
+    * makes no noise, is used for this analysis alone.
+    reset
+    option gmin=1e-10
+    noise v(lvoutp,lvoutn) vinjp dec 20 1k 10g
+    option gmin=1e-12
+    let holdnoise = onoise_total
+    echo "channel $channel output noise $&holdnoise V rms"
+
+    * 1.2 V step in hold, for the slewing and settling of the model
+    alterparam vstep=1.2
+    reset
+    tran 10p 17n
+    let stepout = v(lvoutp) - v(lvoutn)
+    let stepamp = v(laoutp) - v(laoutn)
+    wrdata step$channel stepout stepamp
+    alterparam vstep=0
   end
-  echo "channel $channel feedback factor $&beta"
-  set beta$channel = "$&beta"
-  alterparam vm=0
-
-  * output noise of the hold
-  * The noise analysis gives every device its source and drain nodes, with which the clocked
-  * part of the deck finds no operating point at the default gmin of 1e-12 S; 1e-10 S, which
-  * makes no noise, is used for this analysis alone.
-  reset
-  option gmin=1e-10
-  noise v(lvoutp,lvoutn) vinjp dec 20 1k 10g
-  option gmin=1e-12
-  let holdnoise = onoise_total
-  echo "channel $channel output noise $&holdnoise V rms"
-
-  * 1.2 V step in hold, for the slewing and settling of the model
-  alterparam vstep=1.2
-  reset
-  tran 10p 17n
-  let stepout = v(lvoutp) - v(lvoutn)
-  let stepamp = v(laoutp) - v(laoutn)
-  wrdata step$channel stepout stepamp
-  alterparam vstep=0
 end
 
 let pm_deg = $worst_pm
@@ -429,12 +437,15 @@ let tail_vds_v = $worst_tail
 let steer_vds_v = $worst_steer
 let headroom_v = $worst_stack
 let load_switch_ohm = $worst_load
-let beta_x = $beta0
-let beta_y = $beta1
 let loop_x_db = $dcgain0
 let loop_y_db = $dcgain1
 let offset_x_mv = 1e3*$offset0
 let offset_y_mv = 1e3*$offset1
 print pm_deg pm_cm_deg op_dist_mv s3_ohm tail_vds_v steer_vds_v headroom_v load_switch_ohm
-print beta_x beta_y loop_x_db loop_y_db offset_x_mv offset_y_mv
+print loop_x_db loop_y_db offset_x_mv offset_y_mv
+if $modelpart > 0.5
+  let beta_x = $beta0
+  let beta_y = $beta1
+  print beta_x beta_y
+end
 .endc

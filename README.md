@@ -28,69 +28,73 @@ sharing (Sections II and III, Fig. 4, 7 and 9 of that paper), to SKY130.
 ## Results
 
 Every figure below is from the `signoff run signoff/dipsha.toml` that `.ci/run` made on a fresh
-clone of commit 1cb9a35 on 2026-12-21 (wall time 3459 s), unless its row names another run. The
+clone of commit e677d12 on 2026-12-22 (wall time 2920 s), unless its row names another run; its
+table and figures are kept in `runs/signoff/`, and `doc/datasheet.md` is written from them. The
 amplifier and the CMFB are simulated from their extracted layout (flat Magic extraction, every
 capacitance, fingers merged), the samplers, bias generator and clock generator from their
-schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 105 C), ff_cold (1.98 V, -40 C). No figure comes from the model yet, and no noise is
-included (devices are silent in transient).
+schematics with estimated wire loads, and the control logic as its synthesised netlist of kit
+cells. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
+(1.98 V, -40 C). The transistor figures include no noise (devices are silent in transient); the
+model's noise is an estimate from `.noise`.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| SNDR, 64-sample sine at 29.0625 MHz, fs/2 tone excluded | at least 57 dB | 80.8 | 67.4 | 75.1 | 82.4 | met |
-| SFDR, same record | (reported) | 82.8 | 67.8 | 78.2 | 84.9 | |
-| supply power | at most 14 mW at tt | 5.52 | 4.43 | 4.95 | 6.09 | met |
-| settling error, alternating 1.2 V steps, extracted core | at most 0.59 mV | 0.085 | 0.425 | 0.247 | 0.170 | met |
-| phase margin in hold, worst of X and Y | at least 60 deg | 67.5 | 73.6 | 71.7 | 63.4 | met |
-| common-mode phase margin in hold | at least 60 deg | 91.4 | 90.1 | 90.2 | 93.6 | met |
-| start-up from the end of a 200 ns ramp | at most 1000 ns | 58.4 | 108.4 | 75.1 | 58.4 | met |
-| loop bench operating point from the transient's outputs | at most 5 mV | 0.58 | 0.30 | 3.87 | 0.31 | met |
-| tail and steering switch headroom in hold | at least 0.25 V | 0.290 | 0.284 | 0.334 | 0.266 | met |
-| next-stage load switch in hold | at most 150 ohm | 33 | 136 | 108 | 14 | met |
-| vdd less the largest device voltage of the bootstrapped switches | at least 0 V | -0.55 | -0.17 | -0.54 | -0.46 | open |
-| S3 resistance in hold (printed) | at most 150 ohm at ss_cold | 118 | 127 | 178 | 79 | met at ss_cold |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|
+| SNDR, 64-sample sine at 29.0625 MHz, fs/2 tone excluded | at least 57 dB | 80.9 | 67.2 | 75.2 | 82.8 | extracted core | met |
+| supply power | at most 14 mW at tt | 5.53 | | | | extracted core | met |
+| settling error, alternating 1.2 V steps | at most 0.59 mV | 0.085 | 0.425 | 0.247 | 0.170 | extracted core | met |
+| phase margin in hold, worst of X and Y | at least 60 deg | 67.5 | 73.6 | 71.7 | 63.4 | extracted core | met |
+| common-mode phase margin in hold | at least 60 deg | 91.4 | 90.1 | 90.2 | 93.6 | extracted core | met |
+| start-up from the end of a 200 ns ramp, through the synchroniser | at most 1000 ns | 91.7 | 108.4 | 91.7 | 91.7 | extracted core | met |
+| model against the 64-sample transistor record, rms | at most 1 LSB | 0.45 | 0.71 | 0.81 | 0.28 | model | met |
+| model SNDR, 8192 samples, gain difference and trimmed skew at their limits | at least 57 dB | | | 56.88 | | model | open |
+| model SFDR, the worst recorded mismatch run | at least 64 dBc (stretch) | | | 66.72 | | model | met |
+| control logic's bench (self-checking with the model, reset test) | 0 failures | 0 | | | | logic | met |
+| control logic's worst slack, slow and fast corners, 5 % derate | at least 0 ns | 0.157 | | | | routed logic | met |
+| control logic's routing and DRC violations | 0 | 0 | | | | routed logic | met |
+| loop bench operating point from the transient's outputs | at most 5 mV | 0.59 | 0.30 | 3.87 | 0.28 | extracted core | met |
+| tail and steering switch headroom in hold | at least 0.25 V | 0.290 | 0.284 | 0.334 | 0.264 | extracted core | met |
+| next-stage load switch in hold | at most 150 ohm | 33 | 136 | 108 | 14 | extracted core | met |
+| vdd less the largest device voltage of the bootstrapped switches | at least 0 V | -0.55 | -0.17 | -0.56 | -0.46 | extracted core | open |
 
-The device-voltage row is the one transistor row still open. S3's gate is bootstrapped from the
-output side, so as S3 closes its gate sits near the output plus vdd while the sampling capacitor's
-plate still holds the sampled input, and its gate-to-drain voltage reaches vdd plus that step
-(`doc/failures.md`). At ss_cold the worst device is S1's cascode.
-
-The sine and match figures move between CI runs by a little, although neither deck nor circuit
-changed: against the run of bab5b33 by up to 0.17 dB (SNDR at ss_cold) and 0.03 ps, and a second
-fresh-clone run on d7efb5f (records changed only; 3093 s, green) read SNDR within 0.11 dB, the
-worst skew 10.54 ps, skew_trim 5.02 ps, gain difference 0.028 % and offset difference 2.86 mV,
-every other row within 0.004 mV or 0.01 deg. The only difference found between the simulated
-netlists is the order in which the extractions list the same capacitances, which moves the
-simulator's numerical path within its tolerance.
+The model's SNDR misses by 0.12 dB at ss_hot. Its noise estimate there is 0.513 mV (0.477 mV
+at tt and 0.410 mV at ss_cold), against the plan's 0.3 mV, and it is almost all the amplifier's
+channel noise over its closed-loop band (`doc/failures.md`, Model bench). With the interleaving
+image at -62.4 dBc from the mismatch limits, the noise leaves 56.9 dB. At ff_cold the hold's noise
+analysis finds no operating point, so that corner has no noise figure and no long record
+(`runs/sndr.csv`, `make sndr` of 2026-12-22T01:17Z). The device-voltage row is open as before:
+S3's gate is bootstrapped from the output side (`signoff/pending`).
 
 Matching, 30 fixed-seed mismatch runs at ss_cold, in the same CI run:
 
 | row | limit | worst of 30 | status |
 |---|---|---|---|
-| channel offset difference | at most 6 mV (stretch 3 mV) | 2.86 mV | met, stretch met too |
-| channel gain difference | at most 0.1 % | 0.029 % | met |
-| sampling skew, trim pins low | at most 15 ps | 10.38 ps | met |
-| sampling skew at the best trim setting | at most 6 ps | 4.95 ps | met |
-| trim step at S2's gate | 9 to 12 ps | 9.84 to 10.85 ps | met (10.13 and 10.14 ps at tt without mismatch, signoff sim of the match bench on 2026-12-21) |
+| channel offset difference | at most 6 mV (stretch 3 mV) | 2.85 mV | met, stretch met too |
+| channel gain difference | at most 0.1 % | 0.030 % | met |
+| sampling skew, trim pins low | at most 15 ps | 10.49 ps | met |
+| sampling skew at the best trim setting | at most 6 ps | 4.99 ps | met |
+| trim step at S2's gate | 9 to 12 ps | 9.88 to 10.86 ps (`make mc`, `runs/mc.csv`) | met |
 
 The core alone (`signoff run signoff/dipsha_core.toml` in the same CI run) has no DRC error and an
 LVS match for both cells, and its own row, the hold-mode phase margin of the drawn amplifier with
-kit capacitors as its flip-around network, reads 68.4 deg at worst (ff_cold; 72.3, 75.0 and 75.6
-deg at tt, ss_cold and ss_hot). The planted layout fault (a missing via on the cascode drains)
-fails LVS, and the planted sampler fault (S2 of one side reset to ground) fails the loop bench's
-tail-headroom row; its check took 364 s of the run.
+kit capacitors as its flip-around network, reads 68.4 deg at worst (ff_cold). The planted layout
+fault (a missing via on the cascode drains) fails LVS, the planted sampler fault (S2 of one side
+reset to ground) fails the loop bench's tail-headroom row, and the planted logic fault (a
+one-flop synchroniser) fails the control logic's bench (3 failed checks in a `signoff sim` of a patched copy). The planted slip that must
+move a model figure (channel X's sampling-edge wire load typed as 200f) moved X's sampling instant
+from -132.3 to +10.9 ps and the model's SNDR at ss_hot from 56.88 to 38.42 dB in the same run, but
+signoff cannot count it as caught while the SNDR row misses without it, so it is listed in
+`signoff/pending`; that check failed the run, which is why the entry was added.
 
 `make settlepoint` (`runs/settlepoint.txt`, extracted core, 2026-12-21) shows the DC record of the
 benches' timing within 0.05 LSB from sample 9 (tt, ss_cold), 10 (ff_cold) and 13 (ss_hot) after
 release, so every record, which starts at sample 16, starts settled. `make pex` (`runs/pex.txt`)
 gives settling figures within 0.1 uV of the CI run's on the same extracted core. `make crossings`
-(`runs/crossings.txt`, 2026-12-21T14:09Z, on the bench decks of 8e60b54) ran every bench once at
-the four crossings of the ranges and the 1.5 Vpp overdrive at ff_cold, 22 runs in all: SNDR 76.0 to
-82.7 dB, settling 0.10 to 0.17 mV (0.166 mV after 0.75 V steps), start-up 58 to 75 ns, phase
-margins 64.7 deg and up, trim steps 9.14 to 11.21 ps. Two rows miss there: the device-voltage row,
-as at the corners, and the loop bench's operating-point row at ff, 1.62 V, 105 C (6.41 mV against 5
-mV), both listed in `signoff/pending`. The rows not met yet, and the parts not built yet (the
-model, the control logic), are listed with their reasons in `signoff/pending`.
+(`runs/crossings.txt`, 2026-12-21T14:09Z, on the bench decks of 8e60b54, before the control logic
+and the model bench) ran every bench once at the four crossings of the ranges and the 1.5 Vpp
+overdrive at ff_cold, 22 runs in all: SNDR 76.0 to 82.7 dB, settling 0.10 to 0.17 mV (0.166 mV
+after 0.75 V steps), start-up 58 to 75 ns, phase margins 64.7 deg and up, trim steps 9.14 to
+11.21 ps. Two rows miss there: the device-voltage row, as at the corners, and the loop bench's
+operating-point row at ff, 1.62 V, 105 C (6.41 mV against 5 mV), both listed in `signoff/pending`.
 
 ## Pins
 
@@ -205,22 +209,27 @@ fit, start-up time, trim decision) are Python in `dipsha/`, with known-answer te
 
 ### CPU time
 
-The table gives each bench's CPU time at one corner on the circuit of this sign-off (extracted
-core), from `signoff sim` runs of 2026-12-21 made eight at a time, as a sign-off shares the cores.
-The loop figure is the whole run at 50 ps from `make step` (`runs/step.txt`), four runs at a time.
-The first circuit's sign-off took 32,000 core-seconds and 88 minutes; the previous one took about
-15,700 core-seconds (sine 658 s, settle 403 s, loop 296 s, startup 353 s, match 275 s a sample).
-The clock generator now has 208 transistors and the banks' bottom switches are transmission gates,
-which together cost about 30 % more a run.
+The table gives each bench's CPU time at one corner on the circuit of this sign-off, from runs
+of 2026-12-21 and 2026-12-22 made several at a time, as a sign-off shares the cores; machines
+and their load differ, so compare these within the table only (the same sine run took 861 CPU s
+on 2026-12-21 and 609 s, with the control logic, on 2026-12-22). The model bench runs its three
+simulations side by side, so its wall time is about that of its transistor record.
 
 | bench | maximum step | CPU seconds a run | runs a sign-off | CPU seconds a sign-off |
 |---|---|---|---|---|
-| `sine` | 50 ps | 861 (tt) | 4 | 3,440 |
-| `settle` | 50 ps | 506 (tt) | 4 | 2,020 |
-| `loop` | 50 ps | 276 (tt) | 4 corners, and the planted fault at the same 4 | 2,210 |
-| `startup` | 50 ps | 507 (tt) | 4 | 2,030 |
-| `match` | 50 ps | 364 (ss_cold, one sample) | 30 | 10,920 |
-| total | | | | 20,620 |
+| `sine` | 50 ps | 609 (tt, signoff sim 2026-12-22) | 4 | 2,440 |
+| `settle` | 50 ps | 154 (tt, make settlewave 2026-12-22) | 4 | 620 |
+| `loop` | 50 ps | 276 (tt, make step 2026-12-21) | 4 corners, and the planted sampler fault at the same 4 | 2,210 |
+| `startup` | 50 ps | 468 (ss_cold, signoff sim 2026-12-22) | 4 | 1,870 |
+| `match` | 50 ps | 122 a sample (make mc 2026-12-21T23:40Z, 3,648 s for 30 samples and 3 trimmed records) | 30 | 3,660 |
+| `model` | 50 ps | 1,057 (tt), 1,281 (ss_cold), 1,011 (ss_hot), 1,546 (ff_cold); about 200 s of samplers, 300 s of hold and 550 to 650 s of transistor record (signoff sim 2026-12-22) | 4 corners, and the planted model fault at ss_hot | 5,900 |
+| `ctl` | | 2 | 1, and the planted logic fault | 4 |
+| `ctl_flow` | | 74 (61 user, 12 system, 64 s wall) | 1 | 74 |
+| total | | | | 16,800 |
+
+The CI run of e677d12 took 2,920 s of wall time, so it kept about 5.8 cores busy on average.
+The model bench is about a third of the sign-off's core-seconds, and its rerun at ss_hot for the
+planted fault adds about 13 minutes of wall time at the end.
 
 A 50 ps step is used where every figure at tt and ss_cold stays within a tenth of its margin of
 the 20 ps figure. The loop bench kept 20 ps while its operating point for channel Y did not
