@@ -186,7 +186,7 @@ side by side in the corner's folder:
 | run | deck | gives |
 |---|---|---|
 | samplers | `bench/model/sampler.sp`: both samplers, the clock generator with its phase loads (`dipsha_timing`) and the bias generator, with an amplifier stand-in (gain 1e5, 500 MHz) closing each channel in hold, on the sine of the transistor record (64 samples of 31 cycles), then one trimmed edge of each channel | per channel gain, skew, hd2 and hd3 from a fit of o + G·(u + hd2·u² + hd3·u³) with u = ain·sin(ω(t + skew)); the trim steps at S2's gate |
-| hold | `bench/include/loop.sp`, the loop bench itself | the loop gain at 1 kHz (gain T/(1+T)), each channel's held offset in the clocked transient with the input at zero, the feedback factor, the output noise of the hold from `.noise` with the floating nodes at their transient levels, and a 1.2 V step in series with the outputs in hold, whose recovery gives the slew rate and the linear time constant |
+| hold | `bench/include/loop.sp`, the loop bench itself, with `modelpart=1`, which adds the noise analysis and the step after each channel's loop analyses | the loop gain at 1 kHz (gain T/(1+T)), each channel's held offset in the clocked transient with the input at zero, the feedback factor, the output noise of the hold from `.noise` with the floating nodes at their transient levels, and a 1.2 V step in series with the outputs in hold, whose recovery gives the slew rate and the linear time constant |
 | record | `bench/include/sine.sp`, the sine bench without its device-voltage monitor | the 64-sample transistor record |
 
 The noise of a held sample is an estimate: the `.noise` output of the hold plus the sampling
