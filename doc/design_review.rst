@@ -44,7 +44,7 @@ of the order of work that will cover it.
      - SFDR from a second model run carrying the worst recorded mismatch run.
      - Model bench at ss_hot: its second 8192-sample record carries the gain difference and
        trimmed skew of the mismatch run in ``runs/mc.csv`` with the largest image (sample 11,
-       0.0031 % and 4.96 ps) and prints ``sfdr_db`` (66.7 dBc, signoff sim of 2026-12-22); a
+       0.0031 % and 4.96 ps) and prints ``sfdr_db`` (66.72 dBc in the CI run of e677d12); a
        missing or garbled record fails the bench (``tests/test_modelbench.py``).
    * - R5
      - 2 mV sigma of offset difference fails a 30-seed set 8 % of the time.
@@ -89,11 +89,12 @@ of the order of work that will cover it.
      - 0.3 mV total with Cc at least 0.5 pF.
      - Model bench at every corner: ``.noise`` of the hold in the loop deck, with its floating
        nodes at their transient levels, plus the sampling 2kT/(βCs) with β from the same deck.
-       The estimate is 0.477 mV at tt and 0.513 mV at ss_hot (signoff sim of 2026-12-22), over the
+       The estimate is 0.477 mV at tt, 0.410 mV at ss_cold and 0.513 mV at ss_hot (``make sndr``
+       of 2026-12-22T01:17Z; at ff_cold the noise analysis finds no operating point), over the
        0.3 mV budget although Cc is 0.80 pF a side: the amplifier's channel noise integrated over
        its closed-loop band dominates (the folding sinks, the folding PMOS sources, the input
-       pair and the NMOS cascodes, each pair 0.18 to 0.31 mV). The SNDR row misses by 0.14 dB
-       as a result (``signoff/pending``).
+       pair and the NMOS cascodes, each pair 0.18 to 0.31 mV). The SNDR row misses by 0.12 dB
+       as a result (56.88 dB, ``signoff/pending``).
    * - R12
      - PMOS input pairs cannot meet the offset budget, and standard PMOS has no headroom at ss_cold.
      - blocks offset_diff

@@ -85,6 +85,14 @@ from -132.3 to +10.9 ps and the model's SNDR at ss_hot from 56.88 to 38.42 dB in
 signoff cannot count it as caught while the SNDR row misses without it, so it is listed in
 `signoff/pending`; that check failed the run, which is why the entry was added.
 
+A second fresh-clone `.ci/run` on 80d2661 (2026-12-22, records and the loop deck's switch for the
+model's part of the hold changed since e677d12) was green in 3023 s, with SIGNOFF PASS for the core
+and SIGNOFF OPEN for the whole circuit on the same open rows and fault. Its figures agree with the
+table within 0.15 dB of SNDR, 0.03 deg, 0.1 uV of settling and 0.03 LSB of agreement (ff_cold 0.31
+LSB), and its 30 mismatch runs read 2.85 mV, 0.029 %, 10.58 ps and 4.92 ps; the extractions list
+the same capacitances in another order from run to run, which moves the simulator's path within its
+tolerance.
+
 `make settlepoint` (`runs/settlepoint.txt`, extracted core, 2026-12-21) shows the DC record of the
 benches' timing within 0.05 LSB from sample 9 (tt, ss_cold), 10 (ff_cold) and 13 (ss_hot) after
 release, so every record, which starts at sample 16, starts settled. `make pex` (`runs/pex.txt`)

@@ -250,5 +250,5 @@ These rows are open in the sign-off, with their worst figure and the reason:
 These items of the project are still open:
 
 - **dipsha:faults:sampling_edge_load**: the planted circuit slip (channel X's sampling-edge wire load typed as 200f) is aimed at spec:sndr, the model row that a channel skew moves, and that row misses at ss_hot without the slip too (56.88 dB), so signoff cannot count the catch. The slip's own run in the CI of e677d12 moved X's sampling instant from -132.3 ps to +10.9 ps after its clock edge, beyond what the trim takes out, and the model's SNDR at ss_hot from 56.88 to 38.42 dB; it is judged once spec:sndr passes.
-- **ci-time**: the fresh-clone .ci/run of e677d12 took 2920 s (48.7 minutes) on 8 cores, over the 45 minute bound and the 30 minute aim: its spec check took 2213 s and its fault checks 646 s, of which the model bench rerun at ss_hot for the sampling-edge fault is about 13 minutes of wall time (three ngspice runs side by side). The model bench adds about 1,000 to 1,300 CPU s a corner (samplers 200 s, hold 300 s, transistor record 550 to 650 s). The earlier runs took 3459 s (1cb9a35) and 3093 s (d7efb5f). Every simulator setting measured besides (reltol, trtol, Gear, KLU, device bypass, a 100 ps step in the match bench, fewer breakpoints) either moved a figure by more than a tenth of its margin or gave no gain (doc/failures.md, CI time). What is left is the circuit's own cost of about 500 devices, 40 % of them the clock generator's.
+- **ci-time**: the fresh-clone .ci/run of e677d12 took 2920 s (48.7 minutes) on 8 cores and that of 80d2661 3023 s (50.4 minutes, spec check 2363 s, faults 608 s), over the 45 minute bound and the 30 minute aim: its spec check took 2213 s and its fault checks 646 s, of which the model bench rerun at ss_hot for the sampling-edge fault is about 13 minutes of wall time (three ngspice runs side by side). The model bench adds about 1,000 to 1,300 CPU s a corner (samplers 200 s, hold 300 s, transistor record 550 to 650 s). The earlier runs took 3459 s (1cb9a35) and 3093 s (d7efb5f). Every simulator setting measured besides (reltol, trtol, Gear, KLU, device bypass, a 100 ps step in the match bench, fewer breakpoints) either moved a figure by more than a tenth of its margin or gave no gain (doc/failures.md, CI time). What is left is the circuit's own cost of about 500 devices, 40 % of them the clock generator's.
 - **crossing-ff_hot_lv**: at ff, 1.62 V, 105 C the loop bench's operating point lies 6.41 mV from the transient's outputs against the project's 5 mV bound (loop_op; make crossings 2026-12-21T14:09Z, runs/crossings.txt), all of it common mode: channel X's outputs sit 6.4 mV low and channel Y's 4.1 mV low, while each pair's difference agrees with the transient's within 0.02 mV. Every other figure of the loop bench is met there (64.7 and 95.2 deg, headroom 0.306 V, load switch 77 ohm, S3 184 ohm) and the transient benches at that crossing hold (settling 0.168 mV, 79.8 dB). Its cause is not found: a copy of the loop deck that prints the bias lines showed vbref 15 to 24 mV lower in the clocked transient than at the loop instance's operating point, but a trial deck that gave the loop instance's vbref and vsum the transient's levels through 1 GH still read 6.41 mV (signoff sim, 2026-12-21; neither deck committed).

@@ -83,8 +83,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 | The noise analysis of the hold found no operating point (gmin and source stepping failed, then a transient operating point ran for minutes) | A noise analysis makes BSIM4 give every device its own source and drain nodes, and with those the clocked part of the loop deck (the next-stage bank's precharge switch against its gate source) is singular at the default gmin of 1e-12 S. The same failure came with and without a `reset` before the analysis, and with rshunt of 1e12 ohm | gmin of 1e-10 S for the noise analysis alone, which converges in seconds and makes no noise of its own; rshunt also converged at 1e9 ohm but its resistors are noisy |
 | The transistor record of the model bench ran for 25 CPU minutes with nothing in its log and its memory growing | Its deck was named record.sp in the run's folder, and the sine deck includes the record's timing as `record.sp`, which ngspice looks for in the run's folder first, so the deck included itself | The model bench's decks are named model_NAME.sp |
 | Loop figures differed between a hand run and signoff's run of the same deck (outputs 0.984 V against 0.917 V) | The hand run lacked signoff's start-up file, which sets `ngbehavior=hsa` | Hand runs take signoff's `.spiceinit` through SPICE_USERINIT_DIR |
-| Model SNDR 56.86 dB at ss_hot against 57 dB (signoff sim of the model bench, 2026-12-22) | The noise estimate of a held sample is 0.513 mV against the plan's 0.3 mV, almost all of it the amplifier's channel noise over its closed-loop band, so the noise alone is 58.4 dB below the signal and the image at the mismatch limits (-62.6 dBc) takes it under 57 dB. A copy of the loop deck with a per-device noise summary (run by hand at ss_hot, not committed) split the 0.50 mV of the hold: the four cross-coupled folding sinks (14/0.4 um) 0.31 mV, the folding PMOS sources 0.21 mV, the input pair 0.21 mV and the NMOS cascodes, whose sources carry the compensation capacitors, 0.18 mV; the next-stage bank 0.06 mV and the sampler in hold 0.06 mV. 1/f noise is 0.18 mV of it from 1 kHz, and in a run at the loop deck's t = 0 operating point at tt nearly half of the power lay above 300 MHz | Open: the amplifier's noise must come down (longer folding sinks at the same current, a larger Cc), which changes the drawn core |
-| Model against the transistor record 1.20 LSB rms at ss_hot (0.70 LSB at tt) | A per-channel sine fit of the transistor record samples 15.4 ps later than the samplers' simulation predicts at ss_hot (9.5 ps at tt), with a gain 0.09 % higher and offsets 0.4 to 0.6 mV from the loop transient's; the difference is linear in the held values (residual 0.07 LSB). With one tone a timing difference cannot be told from a memory of the previous held value. Rerunning the samplers' simulation on the record's own tone instead of 28.1 MHz moved nothing, so it is not a memory in the samplers. The amplifier stand-in lacks the shared amplifier's own coupling, for instance the idle pair's gate-drain capacitance to the folding nodes, which carry the other channel's held value; this is a candidate, not split yet | Open |
+| Model SNDR 56.88 dB at ss_hot against 57 dB (make sndr 2026-12-22T01:17Z and the CI run of e677d12) | The noise estimate of a held sample is 0.513 mV against the plan's 0.3 mV, almost all of it the amplifier's channel noise over its closed-loop band, so the noise alone is 58.4 dB below the signal and the image at the mismatch limits (-62.6 dBc) takes it under 57 dB. A copy of the loop deck with a per-device noise summary (run by hand at ss_hot, not committed) split the 0.50 mV of the hold: the four cross-coupled folding sinks (14/0.4 um) 0.31 mV, the folding PMOS sources 0.21 mV, the input pair 0.21 mV and the NMOS cascodes, whose sources carry the compensation capacitors, 0.18 mV; the next-stage bank 0.06 mV and the sampler in hold 0.06 mV. 1/f noise is 0.18 mV of it from 1 kHz, and in a run at the loop deck's t = 0 operating point at tt nearly half of the power lay above 300 MHz | Open: the amplifier's noise must come down (longer folding sinks at the same current, a larger Cc), which changes the drawn core |
+| Model against the transistor record 1.20 LSB rms at ss_hot (0.70 LSB at tt), with the samplers' transfer from a run with an ideal amplifier stand-in that loaded each summing node with 0.26 pF | The record sampled 15.4 ps later (9.5 ps at tt) with a 0.09 % higher gain. S2's gate crossed its level at the same instant in both runs (235.9 ps after the ck fall at tt), and the samplers' run with the real amplifier in place read the record's skew (-57.4 against -56.8 ps at tt), so the difference lay in the summing nodes' load while S2 opens: the same stand-in with 0.08 pF read -37.7 ps and with 0.02 pF -28.0 ps, against -66.3 ps with 0.26 pF. The idle pair, whose tail is off, loads its summing nodes far less than its gate capacitance in hold. A rerun on the record's own tone moved nothing | The stand-in's input stage is the amplifier's own input pairs, kit devices sized and drawn as in dipsha_amp on a steered tail: 0.45, 0.71, 0.81 and 0.28 LSB at tt, ss_cold, ss_hot and ff_cold (CI run of e677d12) |
 
 ## Whole circuit
 
