@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-from .match import trim_steps
+from .match import trim_steps, trimmed_skew
 from .modelrun import run_both, write_params
 from .post import LSB, held, timing
 from .records import RecordError, read_wrdata
@@ -254,12 +254,6 @@ def with_mismatch(params, gain_difference, skew_difference):
         spread[f"{key}_x"] = mean + sign * difference * scale / 2
         spread[f"{key}_y"] = mean - sign * difference * scale / 2
     return spread
-
-
-def trimmed_skew(skew, step_x, step_y):
-    """Skew left at the best trim setting, min(|k|, ||k| - s|), s the early channel's step."""
-    step = step_x if skew > 0 else step_y
-    return min(abs(skew), abs(abs(skew) - step))
 
 
 def worst_mismatch_run(path, frequency):
