@@ -106,11 +106,13 @@ after ready rises has settled.
 
 trim_x and trim_y are latched while the circuit is in reset and held during conversion, so a trim
 pin that moves during conversion cannot move an edge. To change the trim, assert rst_n, set the
-pins and release it. A high trim pin delays its channel's sampling edge by one step, 10 ps at tt.
-The step is the delay of a fixed `res_high_po` resistor into a switched MIM and NMOS capacitor bank
-ahead of the sampling-edge driver, and it is measured at S2's gate, where it acts. It reads
-{trim_mc} at ss_cold over the mismatch runs (`make mc`) and {trim_crossings} at the crossings of
-the ranges (`make crossings`).
+pins and release it. A high trim pin delays its channel's sampling edge by that channel's trim
+step s, and the two channels' steps differ. Measure s for each channel as you measure k, with that
+channel's pin high, and use that channel's s in its row of the table. The step is the delay of a
+fixed `res_high_po` resistor into a switched MIM and NMOS capacitor bank ahead of the sampling-edge
+driver. At S2's gate, where it acts, it reads {trim_mc} at ss_cold over the mismatch runs
+(`make mc`) and {trim_crossings} at the crossings of the ranges (`make crossings`); the project
+does not measure it at the sampling instant.
 
 To choose the setting, measure the skew k of channel Y against channel X with both pins low, for
 example from a sine fit of each channel's samples. k is positive when Y samples late. With s the

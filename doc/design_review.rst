@@ -287,3 +287,9 @@ work (corners and mismatch closed).
      - Budget at 6.1 cores; pause only the four measured holds.
      - ``.ci/run`` prints its wall time; the README's table of CPU seconds a bench adds up to
        about 20,600 core-seconds, of which the 30 mismatch runs are 10,900.
+   * - D1
+     - The datasheet gave one trim step, 10 ps at tt, from S2's gate; at the sampling instant the
+       channels' steps differ.
+     - misleads trim choice
+     - Each channel's step measured with its pin high.
+     - Datasheet text only; no bench measures it.

@@ -114,7 +114,7 @@ operating-point row at ff, 1.62 V, 105 C (6.41 mV against 5 mV), both listed in 
 | iref | in | 20 uA reference current into the bias generator |
 | ck | in | 60 MHz master clock |
 | rst_n | in | low re-phases the clock generator without stopping it: every phase keeps running, so the outputs, cmc and the boost capacitors stay refreshed. The control logic synchronises its release in two ck rises, so it may rise at any time; the divider loads at the ck fall after the second rise, and channel X tracks for the period after that edge and takes the first sample at its end |
-| trim_x, trim_y | in | high adds the trim step (10 ps at tt) to that channel's sampling edge |
+| trim_x, trim_y | in | high adds that channel's trim step (about 10 ps) to its sampling edge |
 | chy | out | high while channel Y is held |
 | ready | out | high from the 64th ck rise after the synchronised release (1.07 us), low at once while rst_n is low |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 105 C |
